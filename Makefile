@@ -5,7 +5,7 @@ CFG   := signoff/ashmod.toml
 # one thread an ngspice run
 export OMP_NUM_THREADS := 1
 
-.PHONY: all gmid ctrl typical block test signoff clean
+.PHONY: all deps gmid ctrl typical block test signoff soak clean
 
 all: ctrl
 
@@ -28,9 +28,19 @@ CORNER ?= tt
 block: ctrl
 	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER)
 
+# Python packages the tests import; the EDA tools and the kit are part of the machine.
+deps:
+	$(PY) -c "import pytest" 2>/dev/null || $(PY) -m pip install -q --disable-pip-version-check pytest
+
 # The project's own tests (measurement code and scripts).
-test:
+test: deps
 	$(PY) -m pytest -q tests
+
+# Soak (outside CI): the block soak decks and CI's decks at full length, each once more perturbed; every stop and
+# the stop rate go to doc/soak.md. PART=blocks or PART=decks runs one part.
+PART ?= all
+soak: ctrl
+	$(PY) scripts/soak.py --part $(PART)
 
 # The whole sign-off, every configuration.
 signoff: ctrl
