@@ -8,8 +8,8 @@ mod: the whole Ashmod circuit on transistors converting vcm + 100 mV - enable, r
 * en 10 ns after a rising clk edge: the phase gate latch stays closed for the whole high half (the worst phase);
 * shift moves it by a few ns for the soak
 .param shift = 0
-.param en_delay = {shift}
-.param t0 = {tclk0 + T + 10n + en_delay}
+.param en_shift = {shift}
+.param t0 = {tclk0 + T + 10n + en_shift}
 * reset (16), the wait for valid (16), 128 bits and one period to spare
 .param tend = {t0 + 161*T}
 * step limit, chosen from the soak record
