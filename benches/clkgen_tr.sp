@@ -1,7 +1,4 @@
 clkgen_tr: clock generator transient - gaps, early-phase leads, pc timing, start and stop with en, supply current
-* Scratch bench. clk: 64 kHz, 1 ns edges through a kit buffer (sg13g2_buf_1, own supply); en and y through kit
-* buffers. y changes 50 ns after clk falls (as the comparator's output would), alternating each period.
-* Loads: 30 fF on every output (a handful of switch gates), on top of the cell's own wire loads.
 .param T = 15.625u
 .param tclk0 = 10u
 * en rises 10 ns after a rising clk edge (the gate latch closed for the whole high half: the latest start)
@@ -15,8 +12,11 @@ clkgen_tr: clock generator transient - gaps, early-phase leads, pc timing, start
 .param tw = {tclk0 + 6*T + 1u}
 .csparam m_T = {T} m_t0 = {t0} m_toff1 = {toff1} m_ton2 = {ton2} m_toff2 = {toff2} m_tw = {tw} m_vdd = {vdd}
 .csparam m_tend = {tend} m_tclk0 = {tclk0}
+* KLU, as the whole-circuit bench uses: with the default solver the operating point at ss_cold failed
+.option klu
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
+* clk, en and y through kit buffers on their own supply; y changes 50 ns after clk falls, as the comparator's would
 Vclkp clkp 0 PULSE(0 {vdd} {tclk0} 1n 1n {T/2 - 1n} {T})
 Xbclk clk clkp vio 0 sg13g2_buf_1
 Vens ens 0 PWL(0 0 {t0} 0 {t0 + 1n} {vdd} {toff1} {vdd} {toff1 + 1n} 0 {ton2} 0 {ton2 + 1n} {vdd} {toff2} {vdd} {toff2 + 1n} 0)
@@ -24,6 +24,7 @@ Xben en ens vio 0 sg13g2_buf_1
 Vys ys 0 PULSE(0 {vdd} {tclk0 + T/2 + 50n} 1n 1n {T - 1n} {2*T})
 Xby y ys vio 0 sg13g2_buf_1
 XDUT vdd 0 clk en y p1 p1b p1e p1eb p2 p2b p2e p2eb pc dpb dn clkgen
+* a handful of switch gates on each output, besides the cell's wire loads
 Cl1 p1 0 30f
 Cl2 p1b 0 30f
 Cl3 p1e 0 30f
@@ -36,8 +37,24 @@ Cl9 pc 0 30f
 Cl10 dpb 0 30f
 Cl11 dn 0 30f
 .control
-save i(Vdd) v(clk) v(en) v(y) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(pc) v(dpb) v(dn)
+* every node that drives a gate, for the edge rates; slowest_edge_node_index counts from 1 along this list
+set edge_nodes = ( xdut.clkb xdut.abar xdut.a xdut.bbar xdut.b xdut.g1b xdut.g2b xdut.n1 xdut.n2 )
+set edge_nodes = ( $edge_nodes xdut.q1 xdut.q2 xdut.pcn xdut.pcb )
+set edge_nodes = ( $edge_nodes p1eb p1e p2eb p2e p1 p1b p2 p2b pc dpb dn )
+set edge_nodes = ( $edge_nodes xdut.l1_1 xdut.l1_2 xdut.d1 xdut.l2_1 xdut.l2_2 xdut.d2 )
+set edge_nodes = ( $edge_nodes xdut.g1_1 xdut.g1_2 xdut.g1_3 xdut.g1_4 xdut.g1_5 xdut.g1_6 xdut.g1_7 xdut.fb1 )
+set edge_nodes = ( $edge_nodes xdut.g2_1 xdut.g2_2 xdut.g2_3 xdut.g2_4 xdut.g2_5 xdut.g2_6 xdut.g2_7 xdut.fb2 )
+save i(Vdd) v(clk) v(en) v(y) $edge_nodes
 tran 1n $&m_tend 0 20n
+* figures only from a run that reached its end
+let tran_end = 0
+if length(time) gt 1
+  let nlast = length(time) - 1
+  let tran_end = time[$&nlast]
+end
+let tran_end_us = tran_end*1e6
+echo "run_end_us = $&tran_end_us"
+if tran_end gt ($&m_tend - 1n)
 let vh = $&m_vdd/2
 let tw = $&m_tw
 * steady state, one period from tw (p1 high at tw): p1e, pc, p1 fall; p2e, p2 rise; then p2e, pc, p2 fall; p1e, p1 rise
@@ -77,6 +94,100 @@ echo "rise_p2_after_p2e_ns = $&rise2"
 echo "pc_rise_after_p1e_fall_ns = $&pc_after_p1e"
 echo "pc_rise_before_p1_fall_ns = $&pc_before_p1f"
 echo "pc_fall_before_p1e_rise_ns = $&pc_fall_before_p1"
+* edge rates: 0.6 vdd over the 20-80 % time of every edge of every listed node, from 1 us before the clock starts.
+* The k-th edge runs from the k-th crossing of 20 % to the k-th of 80 % (TRIG/TARG, full precision). On a node that
+* crosses one level more often (a runt or a dent, counted in runt_nodes) an edge ends at a crossing of the far level
+* and starts at the last crossing of the near level before it, read by WHEN (stored to seven digits, 0.1 ns here,
+* so `to` is 1 ns late); a far crossing with no near one since the previous edge is a dent, not an edge. A failed
+* TRIG/TARG leaves a span of 1 s, which shows as the slowest edge.
+let lo = 0.2*$&m_vdd
+let hi = 0.8*$&m_vdd
+let tsl = $&m_tclk0 - 1u
+let npt = length(time)
+let nm1 = npt - 1
+let nm2 = npt - 2
+let tmask = time[1,$&nm1] gt tsl
+let smin = 1e3
+let sidx = 0
+let stime = 0
+let nedge = 0
+let nrunt = 0
+let idx = 0
+foreach nd $edge_nodes
+  let idx = idx + 1
+  let wl = v($nd) gt lo
+  let wh = v($nd) gt hi
+  let dl = (wl[1,$&nm1] - wl[0,$&nm2]) * tmask
+  let dh = (wh[1,$&nm1] - wh[0,$&nm2]) * tmask
+  let nrl = mean(dl gt 0.5)*length(dl)
+  let nrh = mean(dh gt 0.5)*length(dh)
+  let nfl = mean(dl lt -0.5)*length(dl)
+  let nfh = mean(dh lt -0.5)*length(dh)
+  let dent = (nrl ne nrh) or (nfl ne nfh)
+  let nrunt = nrunt + dent
+  let k = 1
+  let tprev = tsl
+  while k le nrh
+    let span = 1
+    if dent
+      let te = 1
+      let ts = 0
+      meas tran te when v($nd)=$&hi rise=$&k from=$&tsl
+      let tto = te + 1n
+      meas tran ts when v($nd)=$&lo rise=last from=$&tsl to=$&tto
+      let span = te - ts
+      if ts lt tprev
+        let span = 0
+      end
+      let tprev = te
+    else
+      meas tran span trig v($nd) val=$&lo rise=$&k from=$&tsl targ v($nd) val=$&hi rise=$&k from=$&tsl
+    end
+    let nedge = nedge + (span gt 0)
+    let sl = 0.6*$&m_vdd/(span + 1e-15)/1e9
+    if (sl lt smin) and (span gt 0)
+      meas tran ts when v($nd)=$&lo rise=$&k from=$&tsl
+      let smin = sl
+      let sidx = idx
+      let stime = ts
+    end
+    let k = k + 1
+  end
+  let k = 1
+  let tprev = tsl
+  while k le nfl
+    let span = 1
+    if dent
+      let te = 1
+      let ts = 0
+      meas tran te when v($nd)=$&lo fall=$&k from=$&tsl
+      let tto = te + 1n
+      meas tran ts when v($nd)=$&hi fall=last from=$&tsl to=$&tto
+      let span = te - ts
+      if ts lt tprev
+        let span = 0
+      end
+      let tprev = te
+    else
+      meas tran span trig v($nd) val=$&hi fall=$&k from=$&tsl targ v($nd) val=$&lo fall=$&k from=$&tsl
+    end
+    let nedge = nedge + (span gt 0)
+    let sl = 0.6*$&m_vdd/(span + 1e-15)/1e9
+    if (sl lt smin) and (span gt 0)
+      meas tran ts when v($nd)=$&hi fall=$&k from=$&tsl
+      let smin = sl
+      let sidx = idx
+      let stime = ts
+    end
+    let k = k + 1
+  end
+end
+let stime_us = stime*1e6
+echo "slowest_edge_v_per_ns = $&smin"
+echo "slowest_edge_node_index = $&sidx"
+echo "slowest_edge_at_us = $&stime_us"
+echo "edges_measured = $&nedge"
+echo "runt_nodes = $&nrunt"
 * DAC selects in two successive p2 (y differs): dpb = NOT(y AND p2), dn = (NOT y) AND p2
 let tq1 = a_p2_r + 3u
 let tq2 = tq1 + $&m_T
@@ -161,10 +272,19 @@ let tb0 = $&m_tclk0 + 18*$&m_T
 meas tran ioffclk avg i(Vdd) from=$&tb0 to=$&m_tend
 let i_off_clk_na = abs(ioffclk)*1e9
 echo "i_off_clock_running_na = $&i_off_clk_na"
+end
 * power-down with the clock held low and en low: a second transient, clock and y sources at 0
 alter @Vclkp[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 alter @Vys[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 tran 1n 20u 0 100n
+let tran_end = 0
+if length(time) gt 1
+  let nlast = length(time) - 1
+  let tran_end = time[$&nlast]
+end
+let tran_end_us = tran_end*1e6
+echo "pd_run_end_us = $&tran_end_us"
+if tran_end gt 19.999u
 meas tran ipd avg i(Vdd) from=10u to=20u
 let i_pd_na = abs(ipd)*1e9
 echo "i_pd_na = $&i_pd_na"
@@ -172,5 +292,6 @@ meas tran pd_p2 find v(p2) at=19u
 meas tran pd_pc find v(pc) at=19u
 echo "pd_p2_v = $&pd_p2"
 echo "pd_pc_v = $&pd_pc"
+end
 .endc
 .end

@@ -1,9 +1,9 @@
 * clkgen: two-phase non-overlapping clock with early phases, comparator clock and DAC selects; static CMOS.
 * clk high -> p1 (sample), clk low -> p2 (integrate). Each phase rises from a cross-coupled NOR pair: p2e may rise
 * only when p1 has been low for one gap delay (fb1 low), p1e only when p2 has been low for one gap delay (fb2 low).
-* Gap delay: a long PMOS (W 0.15u L 10u) charging a cap_cmim; its current hardly moves over corners (tt/ss_cold/
-* ff_hot table, L 5 at |Vgs| = vdd: 3.5/3.4/3.5 uA/um), so the gap follows C * Vswitch / I only.
-* Early phases: p1 = p1e OR (p1e delayed on its fall), so p1e rises with p1 and falls 20-50 ns before it.
+* Delays: chains of slow inverters (long devices into the next stage's gates, 0.2 V/ns edges); long devices hold
+* their current over the corners (table at |Vgs| = vdd: PMOS L 2 8.8/8.4/8.7, NMOS L 5 18/22/15 uA/um, tt/ss_cold/ff_hot).
+* Early phases: p1 = p1e OR (p1e delayed), so p1e rises with p1 and falls 3-15 ns before it.
 * Gate latches: a = en AND (NOT clk OR a) opens while clk is low (phases start within one period of en);
 * b = clk*a + en*b*(NOT clk + a) passes a while clk is high, so p2 runs only after a p1. en low clears both at once.
 * pc = NOT clk AND NOT p1e AND b: rises after p1e falls (p1 still high), falls at the next clk rise, before p1.
@@ -64,26 +64,30 @@ XMo5 p2eb n2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ driver
 XMo6 p2eb n2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ driver
 XMo7 p2e p2eb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ driver
 XMo8 p2e p2eb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ driver
-* --- early-phase lead: e1 = NOT n1 with a slow rise (long PMOS into a cmim), e1b its sharpened complement;
-*     p1 = p1e OR e1b, so p1 rises just after p1e and falls when e1 crosses the inverter threshold, ~30 ns after p1e
-XMe1 e1 n1 vdd vdd sg13_lv_pmos w=0.15u l=5u ng=1 $ slow pull-up, ~0.5 uA (table L 5: 3.5 uA/um at |Vgs| vdd, all corners)
-XMe2 e1 n1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ fast pull-down: p1 follows p1e up at once
-XCe1 e1 vss cap_cmim w=6.5u l=6.5u $ 63 fF: ~32 ns lead at tt (24 fF gave 13.8 ns, clkgen_tr tt)
-XMe3 e1b e1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ sharpening inverter, long to limit crowbar on the slow edge
-XMe4 e1b e1 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ sharpening inverter
-XMq1 pq1 p1e vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ q1 = NOR(p1e, e1b) = NOT p1, from p1e: p1 rises after p1e
-XMq2 q1 e1b pq1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ series pull-up
+* --- early-phase lead: d1 = p1e delayed by three slow inverters (from p1eb); p1 = p1e OR d1 rises with p1e and
+*     falls three stage delays after it. A slow stage: PMOS 0.3/2 and NMOS 0.15/5 (about 2.6 uA each at |Vgs| = vdd,
+*     tables at all three corners) into the next stage's gates (about 12 fF): 0.2 V/ns, about 3 ns a stage,
+*     no capacitor and no sub-uA current. Long PMOS leak little in power-down; the long NMOS about 27 pA at tt.
+XMl1p1 l1_1 p1eb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ slow stage: long PMOS, 2.6 uA into the next stage's 12 fF of gate, both edges ~3 ns
+XMl1n1 l1_1 p1eb vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ current matched to the PMOS (table: N L5 18, P L2 8.8 uA/um at |Vgs| vdd)
+XMl1p2 l1_2 l1_1 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as l1 stage 1
+XMl1n2 l1_2 l1_1 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as stage 1
+XMl1p3 d1 l1_2 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as l1 stage 1
+XMl1n3 d1 l1_2 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as stage 1
+XMq1 pq1 p1e vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ q1 = NOR(p1e, d1) = NOT p1, from p1e: p1 rises after p1e
+XMq2 q1 d1 pq1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ series pull-up
 XMq3 q1 p1e vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ NOR2 pull-down
-XMq4 q1 e1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ NOR2 pull-down
-XMe5 e2 n2 vdd vdd sg13_lv_pmos w=0.15u l=5u ng=1 $ as XMe1, for p2
-XMe6 e2 n2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMe2
-XCe2 e2 vss cap_cmim w=6.5u l=6.5u $ as XCe1
-XMe7 e2b e2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ as XMe3
-XMe8 e2b e2 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ as XMe4
-XMq5 pq2 p2e vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ q2 = NOR(p2e, e2b) = NOT p2
-XMq6 q2 e2b pq2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ series pull-up
+XMq4 q1 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ NOR2 pull-down
+XMl2p1 l2_1 p2eb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as l1 stage 1, for p2
+XMl2n1 l2_1 p2eb vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ current matched to the PMOS (table: N L5 18, P L2 8.8 uA/um at |Vgs| vdd)
+XMl2p2 l2_2 l2_1 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as l2 stage 1
+XMl2n2 l2_2 l2_1 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as stage 1
+XMl2p3 d2 l2_2 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as l2 stage 1
+XMl2n3 d2 l2_2 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as stage 1
+XMq5 pq2 p2e vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ q2 = NOR(p2e, d2) = NOT p2
+XMq6 q2 d2 pq2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ series pull-up
 XMq7 q2 p2e vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ NOR2 pull-down
-XMq8 q2 e2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ NOR2 pull-down
+XMq8 q2 d2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ NOR2 pull-down
 * --- phases out: p1 = NOT q1, p1b = NOT p1 (sized for a few tens of fF)
 XMo9 p1 q1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ driver
 XMo10 p1 q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ driver
@@ -93,17 +97,40 @@ XMo13 p2 q2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ driver
 XMo14 p2 q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ driver
 XMo15 p2b p2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ driver
 XMo16 p2b p2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ driver
-* --- non-overlap gap: f1 = NOT p1 with a slow rise, fb1 = NOT f1: fb1 falls one gap after p1 falls (same for p2)
-XMf1 f1 p1 vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ slow pull-up, ~0.25 uA (table L 5 figure halved for L 10)
-XMf2 f1 p1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ fast pull-down: fb1 rises with p1
-XCf1 f1 vss cap_cmim w=13u l=13u $ 254 fF: ~230 ns gap at tt (74 fF gave 72 ns, clkgen_tr tt)
-XMf3 fb1 f1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ sharpening inverter, long to limit crowbar
-XMf4 fb1 f1 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ sharpening inverter
-XMf5 f2 p2 vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ as XMf1, for p2
-XMf6 f2 p2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as XMf2
-XCf2 f2 vss cap_cmim w=13u l=13u $ as XCf1
-XMf7 fb2 f2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ as XMf3
-XMf8 fb2 f2 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ as XMf4
+* --- non-overlap gap: fb1 = p1 delayed by eight slow stages (as the lead's), so p2e may rise about eight stage
+*     delays after p1 falls; fb1's delayed rise is harmless (g2b holds n2 low while clk is high). Same for p2.
+XMg1p1 g1_1 p1 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ slow stage as l1: eight give a 10-50 ns gap over the corners
+XMg1n1 g1_1 p1 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ current matched to the PMOS (table: N L5 18, P L2 8.8 uA/um at |Vgs| vdd)
+XMg1p2 g1_2 g1_1 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1
+XMg1n2 g1_2 g1_1 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as stage 1
+XMg1p3 g1_3 g1_2 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1
+XMg1n3 g1_3 g1_2 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as stage 1
+XMg1p4 g1_4 g1_3 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1
+XMg1n4 g1_4 g1_3 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as stage 1
+XMg1p5 g1_5 g1_4 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1
+XMg1n5 g1_5 g1_4 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as stage 1
+XMg1p6 g1_6 g1_5 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1
+XMg1n6 g1_6 g1_5 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as stage 1
+XMg1p7 g1_7 g1_6 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1
+XMg1n7 g1_7 g1_6 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as stage 1
+XMg1p8 fb1 g1_7 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1
+XMg1n8 fb1 g1_7 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as stage 1
+XMg2p1 g2_1 p2 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1, for p2
+XMg2n1 g2_1 p2 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ current matched to the PMOS (table: N L5 18, P L2 8.8 uA/um at |Vgs| vdd)
+XMg2p2 g2_2 g2_1 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g2 stage 1
+XMg2n2 g2_2 g2_1 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as stage 1
+XMg2p3 g2_3 g2_2 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g2 stage 1
+XMg2n3 g2_3 g2_2 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as stage 1
+XMg2p4 g2_4 g2_3 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g2 stage 1
+XMg2n4 g2_4 g2_3 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as stage 1
+XMg2p5 g2_5 g2_4 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g2 stage 1
+XMg2n5 g2_5 g2_4 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as stage 1
+XMg2p6 g2_6 g2_5 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g2 stage 1
+XMg2n6 g2_6 g2_5 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as stage 1
+XMg2p7 g2_7 g2_6 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g2 stage 1
+XMg2n7 g2_7 g2_6 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as stage 1
+XMg2p8 fb2 g2_7 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g2 stage 1
+XMg2n8 fb2 g2_7 vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as stage 1
 * --- comparator clock: pcb = NOT(NOR3(clk, p1e, bbar)), pc = NOT pcb
 XMc1 pc1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ NOR3 series pull-up
 XMc2 pc2 p1e pc1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ NOR3 series pull-up

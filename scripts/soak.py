@@ -228,7 +228,9 @@ def run_job(job, base, tmax, pool, results, probe):
                 try:
                     with open(os.path.join(folder, "probe.sp"), "w") as fh:
                         fh.write(probe_deck(deck, max(0.0, t_stop - 0.3e-6)))
-                    subprocess.run(["ngspice", "-b", "probe.sp"], cwd=folder, capture_output=True, text=True)
+                    # the run's own start-up file (the kit's OSDI models), which signoff wrote under <out>/spice
+                    env = dict(os.environ, SPICE_USERINIT_DIR=os.path.join(out, "spice"))
+                    subprocess.run(["ngspice", "-b", "probe.sp"], cwd=folder, capture_output=True, text=True, env=env)
                     names, values = read_ascii_raw(os.path.join(folder, "probe.raw"))
                     row["fastest"] = fastest_nodes(names, values, 20e-9)
                     os.remove(os.path.join(folder, "probe.raw"))
