@@ -4,8 +4,9 @@ clkgen_soak: clock generator alone for 5 ms - does the transient reach its end
 .param tend = 5m
 * the step limit; --at tmax=100n changes it
 .param tmax = 30n
-* en rises 10 ns after a rising clk edge (at the source), the latest start
-.param t0 = {tclk0 + 2*T + 10n}
+* en rises 10 ns after a rising clk edge (at the source), the latest start; --at shift=3n moves it
+.param shift = 0
+.param t0 = {tclk0 + 2*T + 10n + shift}
 .csparam m_T = {T} m_t0 = {t0} m_tend = {tend} m_tmax = {tmax} m_vdd = {vdd}
 .option klu
 Vdd vdd 0 {vdd}
@@ -70,7 +71,7 @@ if length(time) gt 1
 end
 let t_end_us = tran_end*1e6
 let finished = tran_end gt ($&m_tend - 1n)
-echo "t_end_us = $&t_end_us"
+echo "sim_end_us = $&t_end_us"
 echo "finished = $&finished"
 
 * phases seen: rising edges of p1 and p2 after en, one of each a period (5 ms: 317 or 318 periods)

@@ -41,9 +41,9 @@ Cl11 dn 0 30f
 set edge_nodes = ( xdut.clkb xdut.abar xdut.a xdut.bbar xdut.b xdut.g1b xdut.g2b xdut.n1 xdut.n2 )
 set edge_nodes = ( $edge_nodes xdut.q1 xdut.q2 xdut.pcn xdut.pcb )
 set edge_nodes = ( $edge_nodes p1eb p1e p2eb p2e p1 p1b p2 p2b pc dpb dn )
-set edge_nodes = ( $edge_nodes xdut.l1_1 xdut.l1_2 xdut.d1 xdut.l2_1 xdut.l2_2 xdut.d2 )
-set edge_nodes = ( $edge_nodes xdut.g1_1 xdut.g1_2 xdut.g1_3 xdut.g1_4 xdut.g1_5 xdut.g1_6 xdut.g1_7 xdut.fb1 )
-set edge_nodes = ( $edge_nodes xdut.g2_1 xdut.g2_2 xdut.g2_3 xdut.g2_4 xdut.g2_5 xdut.g2_6 xdut.g2_7 xdut.fb2 )
+set edge_nodes = ( $edge_nodes xdut.l1_1 xdut.l1_2 xdut.l1_3 xdut.d1 xdut.l2_1 xdut.l2_2 xdut.l2_3 xdut.d2 xdut.enb )
+set edge_nodes = ( $edge_nodes xdut.g1_1 xdut.g1_2 xdut.g1_3 xdut.g1_4 xdut.g1_5 xdut.g1_6 xdut.g1_7 xdut.g1_8 xdut.g1_b xdut.fb1 )
+set edge_nodes = ( $edge_nodes xdut.g2_1 xdut.g2_2 xdut.g2_3 xdut.g2_4 xdut.g2_5 xdut.g2_6 xdut.g2_7 xdut.g2_8 xdut.g2_b xdut.fb2 )
 save i(Vdd) v(clk) v(en) v(y) $edge_nodes
 tran 1n $&m_tend 0 20n
 * figures only from a run that reached its end
@@ -94,7 +94,8 @@ echo "rise_p2_after_p2e_ns = $&rise2"
 echo "pc_rise_after_p1e_fall_ns = $&pc_after_p1e"
 echo "pc_rise_before_p1_fall_ns = $&pc_before_p1f"
 echo "pc_fall_before_p1e_rise_ns = $&pc_fall_before_p1"
-* edge rates: 0.6 vdd over the 20-80 % time of every edge of every listed node, from 1 us before the clock starts.
+* edge rates: 0.6 vdd over the 20-80 % time of every edge of every listed node, from 1 us before the clock starts
+* to the end (en off and on twice).
 * The k-th edge runs from the k-th crossing of 20 % to the k-th of 80 % (TRIG/TARG, full precision). On a node that
 * crosses one level more often (a runt or a dent, counted in runt_nodes) an edge ends at a crossing of the far level
 * and starts at the last crossing of the near level before it, read by WHEN (stored to seven digits, 0.1 ns here,
@@ -103,10 +104,11 @@ echo "pc_fall_before_p1e_rise_ns = $&pc_fall_before_p1"
 let lo = 0.2*$&m_vdd
 let hi = 0.8*$&m_vdd
 let tsl = $&m_tclk0 - 1u
+let tel = $&m_tend
 let npt = length(time)
 let nm1 = npt - 1
 let nm2 = npt - 2
-let tmask = time[1,$&nm1] gt tsl
+let tmask = (time[1,$&nm1] gt tsl) * (time[1,$&nm1] lt tel)
 let smin = 1e3
 let sidx = 0
 let stime = 0
@@ -132,7 +134,7 @@ foreach nd $edge_nodes
     if dent
       let te = 1
       let ts = 0
-      meas tran te when v($nd)=$&hi rise=$&k from=$&tsl
+      meas tran te when v($nd)=$&hi rise=$&k from=$&tsl to=$&tel
       let tto = te + 1n
       meas tran ts when v($nd)=$&lo rise=last from=$&tsl to=$&tto
       let span = te - ts
@@ -141,12 +143,12 @@ foreach nd $edge_nodes
       end
       let tprev = te
     else
-      meas tran span trig v($nd) val=$&lo rise=$&k from=$&tsl targ v($nd) val=$&hi rise=$&k from=$&tsl
+      meas tran span trig v($nd) val=$&lo rise=$&k from=$&tsl to=$&tel targ v($nd) val=$&hi rise=$&k from=$&tsl to=$&tel
     end
     let nedge = nedge + (span gt 0)
     let sl = 0.6*$&m_vdd/(span + 1e-15)/1e9
     if (sl lt smin) and (span gt 0)
-      meas tran ts when v($nd)=$&lo rise=$&k from=$&tsl
+      meas tran ts when v($nd)=$&lo rise=$&k from=$&tsl to=$&tel
       let smin = sl
       let sidx = idx
       let stime = ts
@@ -160,7 +162,7 @@ foreach nd $edge_nodes
     if dent
       let te = 1
       let ts = 0
-      meas tran te when v($nd)=$&lo fall=$&k from=$&tsl
+      meas tran te when v($nd)=$&lo fall=$&k from=$&tsl to=$&tel
       let tto = te + 1n
       meas tran ts when v($nd)=$&hi fall=last from=$&tsl to=$&tto
       let span = te - ts
@@ -169,12 +171,12 @@ foreach nd $edge_nodes
       end
       let tprev = te
     else
-      meas tran span trig v($nd) val=$&hi fall=$&k from=$&tsl targ v($nd) val=$&lo fall=$&k from=$&tsl
+      meas tran span trig v($nd) val=$&hi fall=$&k from=$&tsl to=$&tel targ v($nd) val=$&lo fall=$&k from=$&tsl to=$&tel
     end
     let nedge = nedge + (span gt 0)
     let sl = 0.6*$&m_vdd/(span + 1e-15)/1e9
     if (sl lt smin) and (span gt 0)
-      meas tran ts when v($nd)=$&hi fall=$&k from=$&tsl
+      meas tran ts when v($nd)=$&hi fall=$&k from=$&tsl to=$&tel
       let smin = sl
       let sidx = idx
       let stime = ts

@@ -1,5 +1,5 @@
 cmp soak (scratch bench): clkgen clocks cmp for 5 ms on a slow triangle about vcm, so many decisions are near balance
-* Figures: finished (1 when the transient reached 5 ms, else 0), t_end_us (time reached), decisions (rises of the
+* Figures: finished (1 when the transient reached 5 ms, else 0), sim_end_us (time reached), decisions (rises of the
 * SR latch inputs s or r), cycles (rises of pc), gap_ns (p1 falling to p2 rising, the clock generator in the run).
 * A run that stops prints finished = 0 with the time it reached, so a stop reads as a figure, not a lost run.
 .option klu
@@ -62,7 +62,7 @@ if tlast ge m_tend*(1 - 1e-9)
  let finished = 1
 end
 echo "finished = $&finished"
-echo "t_end_us = $&t_end_us"
+echo "sim_end_us = $&t_end_us"
 
 * rises of s or r, and of pc, counted on the stored points
 let n = length(time)
