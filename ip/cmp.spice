@@ -34,8 +34,12 @@ XN2b qb q vss vss sg13_lv_nmos w=0.5u l=0.13u           $ parallel NMOS
 XN2c n2 s vdd vdd sg13_lv_pmos w=1u l=0.13u             $ series PMOS
 XN2d qb q n2 vdd sg13_lv_pmos w=1u l=0.13u              $ series PMOS
 * --- wire loads ---
-XCw1 outn vss cparasitic c=1f                           $ latch node
-XCw2 outp vss cparasitic c=1f                           $ latch node
+XCw1 outn vss cparasitic c=5f                           $ latch node: its wire to the inverter and the cross pair, drawn or not
+XCw2 outp vss cparasitic c=5f                           $ latch node
+XCw5 di1 vss cparasitic c=3f                            $ pair drain: the wire between the pair and the cross-coupled NMOS
+XCw6 di2 vss cparasitic c=3f                            $ pair drain
+XCw7 s vss cparasitic c=3f                              $ SR latch input
+XCw8 r vss cparasitic c=3f                              $ SR latch input
 XCw3 q vss cparasitic c=5f                              $ q line to the sequencer and clock generator
 XCw4 qb vss cparasitic c=2f                             $ qb
 .ends cmp

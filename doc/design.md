@@ -279,21 +279,28 @@ is always active in p2. The two DAC steps agree with the coefficients within 0.3
 - StrongARM with an NMOS input pair of 1u/0.3u.
   - The ss_cold table gives Vth 0.40 V and 6.8 uA/um at Vgs 0.5 V. A PMOS of L 0.3 at Vsg 0.58 V gives 2.6 uA/um.
   - The cmp_pin bench runs a PMOS-input StrongARM with the same pair and tail sizes on the same stimulus:
-    t_dec 1.75 / 4.02 / 1.21 ns (tt/ss_cold/ff_hot), against 1.87 / 3.61 / 1.56 ns for cmp.
+    t_dec 1.75 / 4.02 / 1.21 ns (tt/ss_cold/ff_hot), against 1.87 / 3.61 / 1.56 ns for cmp (both before the
+    wire loads below).
   - Both resolve +-1 mV. The NMOS pair is kept: it is faster at ss_cold, the corner the 0.5 V input was chosen for.
 - Tail 0.3u/1u, weak on purpose. During precharge the tail node rises to ~0.5 V. A fast tail (2u/0.13u) pulled it
   down in 0.3 ns, and the kick through Cgs (inm -24 mV, inp -3 mV) decided every ff_hot cycle; see failures.md.
 - The latch outputs reach a NOR SR latch through equal minimum inverters, so both latch nodes have the same load
   in every state.
 
-| figure (cmp_tr: ck from sg13g2_buf_1 fed by a 1 ns edge, +-1 mV about vcm, both inputs via 1 kOhm, inp + 0.2 pF) | tt | ss_cold | ff_hot |
+- Wire loads on the regenerating and latch nodes (R11): 5 fF on outn and outp, 3 fF on the pair drains di1, di2
+  and the SR latch inputs s, r (before: 1 fF on outn and outp only). A latch with no load on its regenerating
+  nodes decides in tens of picoseconds in simulation, a step that the whole circuit's Newton solver had to take
+  near balance; drawn wires carry these loads anyway.
+
+| figure (cmp_tr: ck from sg13g2_buf_1 fed by a 1 ns edge, +-1 mV about vcm, both inputs via 1 kOhm, inp + 0.2 pF; schematic, with the loads above) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| decision time, ck 50% -> SR-latch input 50%, worst of 6 (ns) | 1.87 | 3.61 | 1.56 |
-| ck 50% -> q/qb toggle, worst of 3 (ns) | 2.18 | 4.17 | 1.76 |
+| decision time, ck 50% -> SR-latch input 50%, worst of 6 (ns) | 3.24 | 6.87 | 2.47 |
+| half the clkgen gap at the same corner (clkgen_tr) (ns) | 9.5 | 14.2 | 7.9 |
+| ck 50% -> q/qb toggle, worst of 3 (ns) | 3.58 | 7.46 | 2.69 |
 | wrong decisions of 6 (-1, +1, +1, -1, -1, +1 mV) | 0 | 0 | 0 |
 | q held through each precharge | yes | yes | yes |
 | supply current, ck low / ck high after decision (nA) | 0.43 / 0.42 | 0.18 / 0.02 | 26 / 37 |
-| kickback peak on inm (1 kOhm, no other load) (mV) | 4.5 | 2.9 | 5.2 |
+| kickback peak on inm (1 kOhm, no other load) (mV) | 4.7 | 2.9 | 5.2 |
 
 - Resolution margin: ±0.2 mV is decided correctly at ff_hot and ss_cold. At ff_hot ±0.05 mV gives 3 errors in
   6, so the kick-induced offset there is between 0.05 and 0.2 mV. This was run on copies of the cmp_tr deck, not
@@ -348,25 +355,44 @@ All figures are schematic (kit models, no layout), from the block benches (bench
   clk*a, p2 by NOT clk*b, so p2 runs only after a p1 and the first p1 comes at the first rising edge with a high.
   en low clears a and b at once: the phase running when en falls ends at once (a shortened phase, no extra
   pulse; the sequencer sets rst in the same instant).
-- Non-overlap: cross-coupled NOR pair; each side waits for the other's late phase plus a gap delay: a long PMOS
-  (w 0.15u l 10u) charging 254 fF of cap_cmim, sharpened by a w 0.15u l 0.5u inverter. Long PMOS current at
-  |Vgs| = vdd is nearly corner-free (L 5 table: 3.5 / 3.4 / 3.5 uA/um at tt / ss_cold / ff_hot).
-- Early phases: p1 = p1e OR (p1e delayed on its fall: long PMOS w 0.15u l 5u into 63 fF), so p1 rises after p1e
-  and falls 20-50 ns later. pc = NOT clk * NOT p1e * b; dpb = NAND(y, p2); dn = NOR(y, p2b).
-- clkgen_tr (kit buf_1 clock, 1 ns edges; 30 fF on each output besides the cell's wire loads):
+- Non-overlap: cross-coupled NOR pair; each side waits for the other's late phase plus a gap delay, fb1 = p1
+  delayed by eight slow stages and two inverters (fb2 likewise from p2). The plan's design review (R10) found the
+  first cut's delays (0.25-0.5 uA into 63-254 fF, about 1 V/us through a sharpening inverter) where the whole
+  circuit failed its Newton steps; the gaps are now 10-50 ns and the lead 3-15 ns (architecture, Clocking), made
+  by chains whose every node moves at 0.17 V/ns or faster.
+- A slow stage: a short switch pair (PMOS 0.3/0.13, NMOS 0.15/0.13, gates on the stage input) between two long
+  limiters, PMOS 0.3/2 (gate enb) and NMOS 0.15/5 (gate en), about 2.6 uA at |Vgs| = vdd (tables: PMOS L 2
+  8.8 / 8.4 / 8.7, NMOS L 5 18 / 22 / 15 uA/um at tt / ss_cold / ff_hot), into 10 fF of cap_cmim plus the next
+  stage's switches and junctions: about 0.2 V/ns and 2-3.5 ns a stage. Keepers (a minimum PMOS on en at the odd
+  stages, a minimum NMOS on enb at the even ones) hold every node at its idle level while en is low, as p1, p1e,
+  p2 and p2e low set it, so en starts the chains settled and no node ramps at power-up.
+- Why the limiters sit on en and not on the stage input: the kit's thin-oxide gate current is 0.47 nA/um2 for
+  an NMOS at Vgs = 1.2 V (tt; 5.0 nA/um2 at ff_hot, PMOS about a sixth of that; one-device operating points, a
+  scratch deck), and L 5 NMOS leak six times more than L 0.13 ones at Vgs = 0 (0.16 against 0.026 nA/um at tt).
+  Plain inverters of the same long devices put 30 um2 of gate at full bias in power-down: 10.2 nA at tt
+  (clkgen_tr on the inverter-chain cut of this work); with the limiters off and only 0.06 um2 of switch gate on
+  each held node, 1.29 nA.
+- Early phases: p1 = p1e OR d1, d1 = p1e delayed by three slow stages and an inverter, so p1 rises with p1e and
+  falls 5.6-10.4 ns after it. pc = NOT clk * NOT p1e * b; dpb = NAND(y, p2); dn = NOR(y, p2b). The chains' last
+  nodes drive an inverter, never the NOR pair itself: with a slow stage on the NOR's input, n1 rising kicked fb2
+  0.24 V up through the NOR's gate-drain capacitance (Design failures, clkgen).
+- clkgen_tr (kit buf_1 clock, 1 ns edges; 30 fF on each output besides the cell's wire loads; signoff sim
+  benches/blocks.toml clkgen_tr, schematic, clkgen of commit b17077e):
   | figure | tt | ss_cold | ff_hot |
   |---|---|---|---|
-  | gap p1 fall -> p2e rise (ns) | 221.7 | 309.6 | 172.4 |
-  | gap p2 fall -> p1e rise (ns) | 221.8 | 309.7 | 172.5 |
-  | p1e fall -> p1 fall (ns) | 30.7 | 42.9 | 24.3 |
-  | p2e fall -> p2 fall (ns) | 30.8 | 42.9 | 24.2 |
-  | p1 rise after p1e rise (ns) | 0.3 | 0.6 | 0.2 |
-  | pc rise after p1e fall (ns) | 0.3 | 0.5 | 0.2 |
-  | pc rise before p1 fall (ns) | 30.4 | 42.4 | 24.1 |
-  | pc fall before next p1e rise (ns) | 252.9 | 353.2 | 197.0 |
+  | gap p1 fall -> p2e rise (ns) | 19.0 | 28.4 | 15.7 |
+  | gap p2 fall -> p1e rise (ns) | 19.1 | 28.4 | 15.7 |
+  | p1e fall -> p1 fall (ns) | 7.0 | 10.4 | 5.6 |
+  | p2e fall -> p2 fall (ns) | 6.9 | 10.4 | 5.6 |
+  | p1 rise after p1e rise (ns) | 0.3 | 0.5 | 0.2 |
+  | pc rise after p1e fall (ns) | 0.4 | 0.6 | 0.2 |
+  | pc rise before p1 fall (ns) | 6.6 | 9.8 | 5.4 |
+  | pc fall before next p1e rise (ns) | 26.3 | 39.3 | 21.5 |
+  | slowest 20-80 % edge of the 62 nodes that drive a gate (V/ns) | 0.218 | 0.175 | 0.228 |
+  | runts (a node crossing one level more often than the other) | 0 | 0 | 0 |
   | first p1 after en (en 10 ns after a rising edge) (us) | 15.62 | 15.62 | 15.62 |
   | first p1 after en (en 1 us into a low half) (us) | 6.81 | 6.82 | 6.81 |
-  | supply current running (uA) | 0.131 | 0.092 | 0.362 |
-  | supply current, en low, clock held (nA) | 1.58 | 0.13 | 117 |
+  | supply current running (uA) | 0.069 | 0.059 | 0.279 |
+  | supply current, en low, clock held (nA) | 1.29 | 0.069 | 143 |
   DAC selects right in two successive p2 of opposite y; with en low all phases, pc and dn stay low, the b
   outputs and dpb high (clock running and held).
