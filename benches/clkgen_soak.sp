@@ -6,7 +6,8 @@ clkgen_soak: clock generator alone for 5 ms - does the transient reach its end
 .param tmax = 30n
 * en rises 10 ns after a rising clk edge (at the source), the latest start; --at shift=3n moves it
 .param shift = 0
-.param t0 = {tclk0 + 2*T + 10n + shift}
+.param en_shift = {shift}
+.param t0 = {tclk0 + 2*T + 10n + en_shift}
 .csparam m_T = {T} m_t0 = {t0} m_tend = {tend} m_tmax = {tmax} m_vdd = {vdd}
 .option klu
 Vdd vdd 0 {vdd}

@@ -135,3 +135,20 @@ signoff/ashmod.toml).
   long PMOS. Fix: caps scaled by the measured ratio (254 fF, 63 fF): 222 ns and 30.7 ns at tt.
 - clkgen, first cut: p1 rose 0.3 ns before p1e (both two stages from the NOR; p1eb carries more load). Fix: p1's
   NOR takes p1e itself, so p1 rises after it (0.2-0.6 ns over corners).
+- clkgen, second cut (inverter chains of long devices, PMOS 0.3/2 and NMOS 0.15/5, into the next stage's gates;
+  R10): clkgen_tr stopped reading figures at tt ('the measure ts found nothing') because fb2 showed a 0.24 V runt
+  at the clock edge that starts the first p1: the slow stage held fb2 low with 2.6 uA while n1 rising kicked it
+  through the NOR's gate-drain capacitance. Fix: no slow node drives the NOR pair; each chain ends in an inverter
+  pair (minimum, then 0.5/0.3). clkgen_tr at tt then read runt_nodes 0.
+- clkgen, second cut: power-down 10.2 nA at tt and 240 nA at ff_hot (clkgen_tr; the first cut 1.58 and 117 nA).
+  Cause: the long devices' gates in the idle state. A scratch deck of single devices at tt shows the kit's gate
+  current at 0.47 nA/um2 for an NMOS at Vgs = 1.2 V (5.0 nA/um2 at ff_hot) and L 5 NMOS leaking 0.16 nA/um at
+  Vgs = 0 against 0.026 for L 0.13; the chains held 30 um2 of such gate, half of it at full bias. A header that cut
+  the chains' rail while en is low gave 1.18 nA, but the chains then woke from all-low and rippled for tens of
+  ns: a 0.053 V/ns edge and ten runts at every en rise. Fix: each stage puts two short switches between long
+  limiters gated by en and enb, with keepers holding the idle levels while en is low: 1.29 nA at tt, no runt,
+  slowest edge 0.175 V/ns (ss_cold). ff_hot is 143 nA, near the first cut's 117 nA, set by the minimum-length
+  logic, which this cut did not change.
+- clkgen, third cut: the limiter stages with only the next stage's switches as load ran at ~2 ns a stage: gap
+  19 ns and lead 4.6 ns at tt, the lead near its 3 ns floor. Fix: 10 fF of cap_cmim on every stage node (still
+  2.6 uA into about 12 fF, 0.2 V/ns) and a third lead stage: lead 7.0 / 10.4 / 5.6 ns (tt / ss_cold / ff_hot).
