@@ -149,6 +149,6 @@ signoff/ashmod.toml).
   limiters gated by en and enb, with keepers holding the idle levels while en is low: 1.29 nA at tt, no runt,
   slowest edge 0.175 V/ns (ss_cold). ff_hot is 143 nA, near the first cut's 117 nA, set by the minimum-length
   logic, which this cut did not change.
-- clkgen, third cut: the limiter stages with only the next stage's switches as load ran at ~2 ns a stage: gap
-  19 ns and lead 4.6 ns at tt, the lead near its 3 ns floor. Fix: 10 fF of cap_cmim on every stage node (still
-  2.6 uA into about 12 fF, 0.2 V/ns) and a third lead stage: lead 7.0 / 10.4 / 5.6 ns (tt / ss_cold / ff_hot).
+- clkgen, third cut: the limiter stages (10 fF of cap_cmim on each node) ran faster than planned, about 2.2 ns a
+  stage: gap 19 ns and lead 4.6 ns at tt with two lead stages, the lead near its 3 ns floor. Fix: a third lead
+  stage, its output through one inverter (parity): lead 7.0 / 10.4 / 5.6 ns (tt / ss_cold / ff_hot).
