@@ -1,25 +1,146 @@
-Design review: cases of the second reading of the plan
-======================================================
+Ashmod review table
+===================
 
-Cases found by reading the plan and the specification, each with the run or test that shows it, and its status.
-The first design review's findings R1 to R9 stand in the project's review table (Ashmod review table, docs/review.md).
+Every finding of the design review of the architecture ("Ashmod design review of the architecture": R1 to R9 of
+the first round, R10 to R16 of the second, R17 to R19 of the reading of the revised plan) and case 1 of the second
+reading of the plan, each with what the project does, the run or test that shows it and its status. Figures are
+schematic simulations (kit models, estimated wire loads, no layout); each names its bench, corner and run.
+Design notes and Design failures (doc/) hold the longer stories.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 36 10
+   :widths: 5 24 30 30 11
 
-   * - case
-     - what held for the plan
+   * - id
+     - finding (short)
+     - what the project does
      - run or test that shows it
      - status
-   * - 1
-     - Bias settling averaged the bias currents over the clock period that *starts* 30 us after enable, and read
-       the integrator outputs at phase ends after that time. A bias current settling with an 8.5 us time constant
-       is still 2.9 % low at 30 us, but only 1.3 % low on average over the following period, so it would have
-       passed a 2 % limit that it misses. The whole-circuit bench mod now averages each bias current over the
-       period that *ends* 30 us after enable (against the same average over the last period before en falls),
-       and reads x1 and x2 2 ns before the last p1 end and the last p2 end *before* that time.
-     - tests/test_mod_measure.py (test_known_figures, test_worst_in_the_other_order): the period after the
-       deadline carries a decoy bias value and a larger integrator error after the deadline; the measurement
-       reads neither. mod's ibias_err_pct and vint_err_mv at every corner.
+   * - R1
+     - stab1/stab2 took their operating point from a reset switch held weakly on; the loop ran open and railed
+     - The T-switch's shunt is its own port rsh (off in the benches); rst is held where the series pair is
+       >= 1 GOhm (stab1: a DC sweep of rst from vdd down, 2 mV below the 1 GOhm crossing; stab2: 10 mV steps
+       down from vdd). Both print the pair's resistance and vo - vcm at the operating point. noise1 is a
+       unity-gain follower.
+     - stab1 at tt / ss_cold / ff_hot: rreset_gohm 1.05 / 1.08 / 1.04, vo_offset_mv 7.1 / 1.9 / 16.7
+       (integrating). stab2: 1.10 / 1.19 / 1.12 GOhm, 1.37 / 0.40 / 11.95 mV.
+     - handled; the ff_hot offset of stab1 is the tightest (16.7 of 20 mV)
+   * - R2
+     - the noise budget left out ota1's white noise sampled each p2; slew target inconsistent with weak inversion
+     - Cc = 2.0 pF; slew target 0.2 V/us; flicker 8.6 uV at tt against the 10 uV target. The model's
+       sampled-white-noise term belongs to the model, not built yet.
+     - ota1_slew: 0.27 / 0.24 V/us up / down at tt, >= 0.23 at every corner; noise1: 8.64 uV at tt.
+     - partly: slew and flicker done; the model's sampled term pending (model)
+   * - R3
+     - kit cells leak more than planned; decap fill; mod simulated an unrouted netlist
+     - The sequencer has 9 flops; mod and pd simulate its synthesised kit-cell netlist. The flow (fill cells
+       only) and mod on its routed netlist come with ctrl_flow.
+     - ctrl_pd: 5.0 nA with the clock held (tt); pd's i_pd_na on the whole macro.
+     - partly: flops and the synthesised netlist done; routed netlist pending (ctrl_flow)
+   * - R4
+     - low-Vth long switches at the virtual grounds multiply the OTA offset through G*vos
+     - Every switch on vg1, vg2 and the sampling capacitors' right plates is a short narrow NMOS (W 0.39-0.45
+       um, L 0.13-0.15 um). The model's leakage term comes with the model.
+     - mod's ones_density at ff_hot (the leakage corner) and on the 8 mismatch samples.
+     - handled in the circuit; the model's term pending
+   * - R5
+     - input transmission gate dead band at ss_cold
+     - S1 is a TG of L 0.5 um devices (N W 2, P W 4).
+     - ota1_ron: worst Ron over vin 0.1-0.9 V at ss_cold 8.1 kOhm (limit 0.5 MOhm); tt 3.4, ff_hot 2.3 kOhm.
+     - handled in the circuit; the model's Ron(vin) and the sine at ss_cold pending (model, int1_sine_ss_cold)
+   * - R6
+     - the 30 us check fell where the phases started behind the synchronizer
+     - en (as bias_en) opens clkgen's gate latch directly; phases start within one period; pd puts en 10 ns
+       after a rising clk edge (the latch stays closed for the whole high half) and judges the bias over the
+       period that ends at t0 + 30 us.
+     - clkgen_tr: first p1 15.62 us after en at that placement, 6.81 us with en 1 us into a low half (every
+       corner, clkgen of commit b17077e); pd's ibias_err_pct and vint_err_mv.
+     - handled; the second placement as a recorded make target pending (mod_second_placement)
+   * - R7
+     - in power-down the bias block cut the diode the bench's reference feeds
+     - ibias is tied to vss while disabled; the benches switch the reference with en through a 1 ns edge,
+       clamped to its supply, and print the pin current beside i(vdd).
+     - bias_tr: vdd current with en = 0 0.06 / 0.12 / 3.1 nA; pd prints the ibias pin current beside
+       i_pd_na.
+     - handled
+   * - R8
+     - the clock stopped while enabled leaves valid high on stale data
+     - Datasheet rule (en falls before clk stops); pd lets en fall before the clock is held. ctrl_tb's
+       clock-stop cases come with the logic's bench.
+     - pd (en falls after period 24, clock held from a low half).
+     - partly: the rule is in the bench; ctrl_tb and the datasheet pending
+   * - R9
+     - CI time
+     - One mod run timed at each corner; CI's wall time in the closing note of each landing.
+     - see R12 and R18.
+     - see R18
+   * - R10
+     - the gap and lead delays ramped at about 1 V/us through sharpening inverters, where the whole circuit
+       failed its Newton steps
+     - clkgen rebuilt: gaps and lead from chains of slow stages, each 2.6 uA from long limiters into about
+       12 fF (0.2 V/ns); keepers hold the chains' idle levels while en is low, so no node ramps at power-up;
+       clkgen_tr prints the gap, the lead and the slowest edge of the 62 nodes that drive a gate.
+     - clkgen_tr (clkgen of commit b17077e), tt / ss_cold / ff_hot: gap 19.0 / 28.4 / 15.7 ns (limit 10-50),
+       lead 7.0 / 10.4 / 5.6 ns (3-15), slowest edge 0.218 / 0.175 / 0.228 V/ns (>= 0.1), no runt.
+     - handled
+   * - R11
+     - one failed Newton attempt ends a run with OSDI devices; stops at the gap ramp and in StrongARM decisions
+     - R10; 5 fF on cmp's latch nodes and 3 fF on di1, di2, s and r; the step limit and the decks' options
+       from the soak (doc/soak.md); the sequencer in mod stays kit cells unless the soak says otherwise.
+     - `make soak` (doc/soak.md); mod whole at every corner and on the 8 samples.
+     - open: see doc/soak.md
+   * - R12
+     - CI time: a whole mod run took about 32 min
+     - mod converts only (the power and start-up rows moved to pd, R13); R10 and R11 remove the step limit's
+       need.
+     - each landing's closing note: mod's time at each corner and CI's wall time.
+     - open: see R18
+   * - R13
+     - i_pd and i_active must include the sequencer's kit cells
+     - The rows i_active, i_powerdown, i_powerdown_hot, bias_settle and int_settle read pd, a short transient
+       of the whole macro with the kit-cell sequencer (benches/pd.sp, commit 41b2933); mod keeps the ones
+       density rows.
+     - pd at every corner; tests/test_pd_measure.py.
+     - handled
+   * - R14
+     - ota2's NMOS mirror (0.3 x 4 um) puts int2's reset output 3.4-7.1 mV from vcm on the mismatch samples
+     - Not changed yet: ota2's mirror and pair are to be sized for sigma(vos) <= 1.5 mV.
+     - pd's vint_err_mv on 8 samples as a recorded make target.
+     - pending
+   * - R15
+     - `make test` failed on a fresh machine (pytest missing)
+     - `make test` installs what it uses (make deps).
+     - CI calls `make test` with an empty HOME on a clean clone.
+     - handled
+   * - R16
+     - the benches held vin, vcm and the references while vdd ramped from 0 (54 uA into the unpowered vdd)
+     - In mod and pd the references and vin ramp with vdd; the datasheet's power-up order comes with the
+       datasheet.
+     - pd's first window starts after both ramps.
+     - partly: benches done; datasheet pending
+   * - R17
+     - the soak ran only mod; pd holds events that no soak covered
+     - pd is in the soak at every corner, once as committed and once with en moved.
+     - `make soak` record (doc/soak.md).
+     - see doc/soak.md
+   * - R18
+     - 14 long runs on 8 cores make two waves; 12 min a run leaves CI over 30 min
+     - mod aimed at <= 10 min a run with eight at once.
+     - closing notes: mod and CI times.
+     - open: see the closing note of this landing
+   * - R19
+     - 24 runs of 1 ms bound the stop rate only at 0.125 a ms, on decks that CI does not run
+     - The soak runs CI's own decks (mod at 3 corners and 8 samples, pd at 3 corners) at full length plus a
+       perturbed copy of each (en moved 3 ns, seed 2), and prints the stop rate with its 95 % bound.
+     - `make soak PART=decks` record (doc/soak.md).
+     - see doc/soak.md
+   * - case 1
+     - bias settling was averaged over the period that *starts* 30 us after enable, so a current still 2.9 %
+       low at 30 us passed a 2 % limit on its average
+     - The bias currents are averaged over the period that *ends* 30 us after enable (against the last period
+       before en falls), and x1, x2 are read 2 ns before the last p1 and p2 ends before that time; the
+       measurement now lives in pd.
+     - tests/test_pd_measure.py (known figures; the period after the deadline carries a decoy bias value and a
+       larger integrator error, which the measurement reads neither of); pd's ibias_err_pct and vint_err_mv at
+       every corner.
      - fixed
