@@ -19,11 +19,13 @@ XP2 outp ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u         $ precharge
 XP3 di1 ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u          $ precharge of the pair drains: no memory of the last decision
 XP4 di2 ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u          $ precharge
 * --- output inverters: equal, state-independent loads on outn/outp (a NAND latch input loads its node more
-* when the other input holds its series device on, which tipped 1 mV decisions toward the last one) ---
-XI1n s outn vss vss sg13_lv_nmos w=0.3u l=0.13u         $ s = NOT outn: high when inp > inm
-XI1p s outn vdd vdd sg13_lv_pmos w=0.3u l=0.13u         $ minimum size: small load on the latch node
-XI2n r outp vss vss sg13_lv_nmos w=0.3u l=0.13u         $ r = NOT outp: high when inp < inm
-XI2p r outp vdd vdd sg13_lv_pmos w=0.3u l=0.13u         $ equal to XI1p
+* when the other input holds its series device on, which tipped 1 mV decisions toward the last one). Skewed low
+* (NMOS 4x the PMOS): s or r rises only once its latch node is well below mid-rail, by when the other node is on
+* its way back up, so s and r never rise together near balance and the SR latch flips once, after the decision ---
+XI1n s outn vss vss sg13_lv_nmos w=0.6u l=0.13u         $ s = NOT outn: high when inp > inm; strong NMOS, threshold ~0.35 V
+XI1p s outn vdd vdd sg13_lv_pmos w=0.15u l=0.13u        $ minimum PMOS: small load on the latch node, low threshold
+XI2n r outp vss vss sg13_lv_nmos w=0.6u l=0.13u         $ r = NOT outp: high when inp < inm; equal to XI1n
+XI2p r outp vdd vdd sg13_lv_pmos w=0.15u l=0.13u        $ equal to XI1p
 * --- NOR SR latch: s sets q, r resets it, both low (precharge) hold ---
 XN1a q r vss vss sg13_lv_nmos w=0.5u l=0.13u            $ q = NOR(r, qb), parallel NMOS
 XN1b q qb vss vss sg13_lv_nmos w=0.5u l=0.13u           $ parallel NMOS

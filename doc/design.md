@@ -291,15 +291,21 @@ is always active in p2. The two DAC steps agree with the coefficients within 0.3
   and the SR latch inputs s, r (before: 1 fF on outn and outp only). A latch with no load on its regenerating
   nodes decides in tens of picoseconds in simulation, a step that the whole circuit's Newton solver had to take
   near balance; drawn wires carry these loads anyway.
+- The inverters from outn and outp to the SR latch are skewed low (NMOS 0.6/0.13, PMOS 0.15/0.13), so s or r
+  rises only once its node is well below mid-rail. With equal inverters s and r rose together to 0.16 V near
+  balance at ss_cold (cmp_meta, sr_both_v) and a block soak stopped there (Design failures, cmp); skewed, 0.008 V.
+- cmp_meta (ss_cold, decisions from 1 mV down to 0.1 uV): 7.05 ns at 1 mV, 7.63 ns at 100 uV, 9.58 ns at 10 uV;
+  at 1 uV and below neither s nor r rises within the 1 us evaluation, so q keeps the last decision; both
+  +100 uV and -100 uV give the same q (the kick-induced offset, below).
 
 | figure (cmp_tr: ck from sg13g2_buf_1 fed by a 1 ns edge, +-1 mV about vcm, both inputs via 1 kOhm, inp + 0.2 pF; schematic, with the loads above) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| decision time, ck 50% -> SR-latch input 50%, worst of 6 (ns) | 3.24 | 6.87 | 2.47 |
+| decision time, ck 50% -> SR-latch input 50%, worst of 6 (ns) | 3.43 | 7.19 | 2.72 |
 | half the clkgen gap at the same corner (clkgen_tr) (ns) | 9.5 | 14.2 | 7.9 |
-| ck 50% -> q/qb toggle, worst of 3 (ns) | 3.58 | 7.46 | 2.69 |
+| ck 50% -> q/qb toggle, worst of 3 (ns) | 3.78 | 7.81 | 2.95 |
 | wrong decisions of 6 (-1, +1, +1, -1, -1, +1 mV) | 0 | 0 | 0 |
 | q held through each precharge | yes | yes | yes |
-| supply current, ck low / ck high after decision (nA) | 0.43 / 0.42 | 0.18 / 0.02 | 26 / 37 |
+| supply current, ck low / ck high after decision (nA) | 0.43 / 0.42 | 0.18 / 0.02 | 23 / 36 |
 | kickback peak on inm (1 kOhm, no other load) (mV) | 4.7 | 2.9 | 5.2 |
 
 - Resolution margin: ±0.2 mV is decided correctly at ff_hot and ss_cold. At ff_hot ±0.05 mV gives 3 errors in

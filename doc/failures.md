@@ -118,6 +118,13 @@ signoff/ashmod.toml).
     first op. Separately, `>` in a control line is an output redirect.
   - Fix: the state is kept in `set` variables, and comparisons use `gt`.
 
+- cmp, block soak (clkgen and cmp, 5 ms, inp a +-0.5 mV triangle about vcm, step limit 30 ns; seven runs): one
+  stopped at ss_cold at 215.946 us, 8.5 ns after a falling clock edge, with outn and outp at 0.60 V, 11 mV apart and
+  regenerating, and the step grown to 0.54 ns. The equal output inverters were near their threshold, so s and r
+  both started to rise into the SR latch within that step (cmp_meta: both reach 0.16 V together near balance at
+  ss_cold). A rerun from 215.5 us with breakpoints every 100 or 250 ps in that decision passed the site. Fix: skewed
+  inverters (s, r rise only from a node well below mid-rail): sr_both_v 0.008 V.
+
 ## bias, clkgen, sequencer
 
 - bias, first cut (plain NMOS diode mirror, L 8 um): ib1 0.282 uA instead of 0.25 (bias_tr tt). Cause: long
