@@ -13,14 +13,20 @@ all: ctrl
 gmid:
 	$(PY) scripts/gmid.py --out build/gmid
 
-# Sequencer: SystemVerilog -> Yosys on the kit's cells -> SPICE netlist for the transistor benches.
-ctrl: build/ctrl/ashmod_ctrl.spice
+# Sequencer: SystemVerilog -> Yosys on the kit's cells -> SPICE netlist for the transistor benches; and the RTL
+# itself compiled by Icarus for d_cosim (benches/ctrl_cosim.inc), with the timescale that d_cosim needs.
+ctrl: build/ctrl/ashmod_ctrl.spice build/ctrl/ashmod_ctrl.vvp
 build/ctrl/ashmod_ctrl.spice: rtl/ashmod_ctrl.sv scripts/ctrl_synth.sh scripts/ctrl_synth.ys scripts/ctrl_spice.py
 	bash scripts/ctrl_synth.sh build/ctrl
+build/ctrl/ashmod_ctrl.vvp: rtl/ashmod_ctrl.sv
+	@command -v iverilog >/dev/null || { echo "make ctrl: iverilog (Icarus Verilog) is missing" >&2; exit 1; }
+	mkdir -p build/ctrl
+	{ echo '`timescale 1ns/1ps'; cat rtl/ashmod_ctrl.sv; } > build/ctrl/ashmod_ctrl_ts.sv
+	iverilog -g2012 -o $@ build/ctrl/ashmod_ctrl_ts.sv
 
 # The main job: the whole circuit on transistors at the typical corner, its figures printed.
 typical: ctrl
-	signoff sim $(CFG) mod --corner tt
+	signoff sim $(CFG) mod --corner tt --samples 0
 
 # One block bench at one corner: make block BENCH=ota1_ol CORNER=tt
 BENCH  ?= ota1_ol

@@ -21,6 +21,12 @@ mod: the whole Ashmod circuit on transistors converting vcm + 100 mV - enable, r
 * References, common mode and input ramp with vdd: a level held while vdd is 0 forward-biases the DAC switch
 * junctions into the unpowered supply. Each reaches its pin through 1 kOhm with 1 pF of pad and wire.
 Vdd vdd 0 PWL(0 0 10u {vdd})
+* Step guard for the supply ramp: breakpoints 1 to 9 ns apart from 2 to 7 us (vdd 0.2 to 0.8 V; a pulse train of
+* 250 on a node of its own), so no step exceeds 9 ns while the latches inside pick their power-up states. With the
+* 100 ns step limit alone the ss_cold run stopped at 4.24 us of the ramp; with the guard a copy of that run cut at
+* 40 us passed it (Design failures, whole circuit).
+Vguard guard 0 PULSE(0 1m 2u 9n 9n 1n 20n 250)
+Rguard guard 0 1k
 Vio vio 0 PWL(0 0 10u {vdd})
 Vvin vins 0 PWL(0 0 10u 0.6)
 Rvin vins vin 1k
@@ -61,14 +67,14 @@ Xlva val valid vio 0 sg13g2_buf_1
 
 .control
 set wr_singlescale
-save v(bs) v(valid) v(vcm) v(xdut.x1) v(xdut.rst)
+save v(bs) v(valid) v(vcm) v(xdut.xcore.x1) v(xdut.rst)
 * the stop time reaches tran through $& with six digits: run 1 us past the last bit
 let tsim = m_tend + 1u
 tran 10n $&tsim 0 $&m_tmax
 let vbs = v(bs)
 let vvalid = v(valid)
 let vcmp = v(vcm)
-let vx1 = v(xdut.x1)
+let vx1 = v(xdut.xcore.x1)
 let vrst = v(xdut.rst)
 .endc
 .include benches/mod_measure.inc

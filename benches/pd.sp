@@ -75,8 +75,8 @@ Xlbs bsl bs vio 0 sg13g2_buf_1
 Xlva val valid vio 0 sg13g2_buf_1
 
 .control
-save i(Vdd) i(Vib) v(vcm) v(xdut.x1) v(xdut.x2) v(xdut.p1) v(xdut.p2) v(xdut.rst)
-save @n.xdut.xbias.xmo1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_nmos[ids]
+save i(Vdd) i(Vib) v(vcm) v(xdut.xcore.x1) v(xdut.xcore.x2) v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.rst)
+save @n.xdut.xcore.xbias.xmo1.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmo2.nsg13_lv_nmos[ids]
 * $& hands the stop time on with six digits, so the run goes 1 us past the last window
 let tsim = m_tend + 1u
 tran 10n $&tsim 0 $&m_tmax
@@ -84,13 +84,13 @@ tran 10n $&tsim 0 $&m_tmax
 * vectors for the measurement
 let idd = i(Vdd)
 let iib = i(Vib)
-let ib1 = @n.xdut.xbias.xmo1.nsg13_lv_nmos[ids]
-let ib2 = @n.xdut.xbias.xmo2.nsg13_lv_nmos[ids]
+let ib1 = @n.xdut.xcore.xbias.xmo1.nsg13_lv_nmos[ids]
+let ib2 = @n.xdut.xcore.xbias.xmo2.nsg13_lv_nmos[ids]
 let vcmp = v(vcm)
-let vx1 = v(xdut.x1)
-let vx2 = v(xdut.x2)
-let vp1 = v(xdut.p1)
-let vp2 = v(xdut.p2)
+let vx1 = v(xdut.xcore.x1)
+let vx2 = v(xdut.xcore.x2)
+let vp1 = v(xdut.xcore.p1)
+let vp2 = v(xdut.xcore.p2)
 let vrst = v(xdut.rst)
 .endc
 .include benches/pd_measure.inc

@@ -229,7 +229,7 @@ def run_job(job, base, tmax, pool, results, probe):
                     with open(os.path.join(folder, "probe.sp"), "w") as fh:
                         fh.write(probe_deck(deck, max(0.0, t_stop - 0.3e-6)))
                     # the run's own start-up file (the kit's OSDI models), which signoff wrote under <out>/spice
-                    env = dict(os.environ, SPICE_USERINIT_DIR=os.path.join(out, "spice"))
+                    env = dict(os.environ, SPICE_USERINIT_DIR=os.path.abspath(os.path.join(out, "spice")))
                     subprocess.run(["ngspice", "-b", "probe.sp"], cwd=folder, capture_output=True, text=True, env=env)
                     names, values = read_ascii_raw(os.path.join(folder, "probe.raw"))
                     row["fastest"] = fastest_nodes(names, values, 20e-9)
@@ -248,7 +248,7 @@ def commit():
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def record(results, parts, tmax, wall_s, path):
+def record(results, parts, tmax, wall_s, path, ran_on):
     rows, stops, sim_s = [], 0, 0.0
     for r in sorted(results, key=lambda r: (r["job"]["name"], r["run"])):
         job = r["job"]
@@ -273,7 +273,7 @@ def record(results, parts, tmax, wall_s, path):
     sim_ms = sim_s * 1e3
     rate = stops / sim_ms if sim_ms else float("nan")
     bound = poisson_upper(stops) / sim_ms if sim_ms else float("nan")
-    text = [f"## Soak of commit {commit()} ({', '.join(parts)})", "",
+    text = [f"## Soak of commit {ran_on} ({', '.join(parts)})", "",
             f"Run by `scripts/soak.py` on {datetime.date.today().isoformat()}, one ngspice thread a run, eight at once, "
             f"step limit {tmax or 'as each deck sets'}; {len(results)} runs, {sim_ms:.2f} simulated ms, "
             f"{stops} stops, {errors} runs that ended in another error. Stop rate {rate:.3f} per simulated ms, "
@@ -312,6 +312,7 @@ def main(argv=None):
         job["cores"] = min(job.get("cores", 1), args.jobs)
     base = args.out or os.path.join(ROOT, "runs", "soak", datetime.datetime.now().strftime("%Y%m%d-%H%M%S"))
     os.makedirs(base, exist_ok=True)
+    ran_on = commit()
     pool, results, threads, start = Pool(args.jobs), [], [], time.time()
     for job in sorted(jobs, key=lambda j: -j.get("cores", 1)):
         th = threading.Thread(target=run_job, args=(job, base, args.tmax, pool, results, not args.no_probe))
@@ -320,7 +321,7 @@ def main(argv=None):
         time.sleep(0.2)
     for th in threads:
         th.join()
-    stops, errors = record(results, parts, args.tmax, time.time() - start, args.record)
+    stops, errors = record(results, parts, args.tmax, time.time() - start, args.record, ran_on)
     print(f"soak: {len(results)} runs, {stops} stops, {errors} errors; record in {args.record}")
     return 1 if stops or errors else 0
 

@@ -38,6 +38,11 @@ signoff/ashmod.toml).
   sample 4 were ended unfinished after 50 minutes, to free the cores for CI). A scratch copy of the kit's models
   with induced gate noise off (swign 0, a noise-only switch) stopped s2 at the same 198.441 us (whether the
   parameter reached the model was not checked). No option tried lowers the rate of such stops to what 2.7 ms needs.
+- **mod stopped in the supply ramp at ss_cold (4.24 us, vdd 0.46 V; soak of the decks, step limit 100 ns).**
+  pd, with the same ramp and a 30 ns limit, passed it at every corner. Cause: a step of up to 100 ns while the
+  latches of the sequencer, clkgen and cmp pick their power-up states as vdd crosses the thresholds. Fix: a step
+  guard in mod, breakpoints 1 to 9 ns apart from 2 to 7 us (a counted pulse train on a node of its own); a copy of
+  the stopped run cut at 40 us then ran through the ramp (6354 time points, 48 s).
 - **mod never ran at ss_cold in CI.** The sequencer was listed in the sign-off configuration by `netlist =`; the
   rows that hold at every corner (ones_density, bias_settle, int_settle) ask for each cell's schematic and
   stopped with 'ashmod_ctrl has no schematic' before any ss_cold run (CI run of commit c8a46c1), while the

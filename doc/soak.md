@@ -1,0 +1,29 @@
+# Soak record
+
+Written by scripts/soak.py (`make soak`); the newest soak comes first.
+
+## Soak of commit 4bb0f60 (blocks)
+
+Run by `scripts/soak.py` on 2026-12-26, one ngspice thread a run, eight at once, step limit as each deck sets; 18 runs, 49.49 simulated ms, 2 stops, 7 runs that ended in another error. Stop rate 0.040 per simulated ms, 95 % upper bound 0.127 per ms. Wall time 43 min.
+
+| job | run | perturbation | seed | reached (ms) | result | stop site | wall (min) |
+|---|---|---|---|---|---|---|---|
+| clkgen_ff_hot_0 | - | shift 0 | - | - | error | no run log | - |
+| clkgen_ff_hot_1 | ff_hot_shift_3n | shift 3n | - | 5.000 | whole |  | 20.2 |
+| clkgen_ff_hot_2 | ff_hot_shift_7n | shift 7n | - | 5.000 | whole |  | 20.0 |
+| clkgen_ss_cold_0 | - | shift 0 | - | - | error | no run log | - |
+| clkgen_ss_cold_1 | - | shift 3n | - | - | error | no run log | - |
+| clkgen_ss_cold_2 | - | shift 7n | - | - | error | no run log | - |
+| clkgen_tt_0 | - | shift 0 | - | - | error | no run log | - |
+| clkgen_tt_1 | - | shift 3n | - | - | error | no run log | - |
+| clkgen_tt_2 | - | shift 7n | - | - | error | no run log | - |
+| cmp_ff_hot_0 | ff_hot_phase_0.0 | phase 0 | - | 5.000 | whole |  | 21.1 |
+| cmp_ff_hot_1 | ff_hot_phase_0.33 | phase 0.33 | - | 4.278 | stopped | +2.5 ns from the falling clock edge at 4278.438 us; probe failed: [Errno 2] No such file or directory: 'runs/soak/blocks1/cmp_ff_hot_1/spec/cmp_soak/ff_hot_phase_0.33/probe.raw' | 19.0 |
+| cmp_ff_hot_2 | ff_hot_phase_0.67 | phase 0.67 | - | 5.000 | whole |  | 21.9 |
+| cmp_ss_cold_0 | ss_cold_phase_0.0 | phase 0 | - | 0.216 | stopped | +8.5 ns from the falling clock edge at 215.937 us; probe failed: [Errno 2] No such file or directory: 'runs/soak/blocks1/cmp_ss_cold_0/spec/cmp_soak/ss_cold_phase_0.0/probe.raw' | 1.0 |
+| cmp_ss_cold_1 | ss_cold_phase_0.33 | phase 0.33 | - | 5.000 | whole |  | 22.5 |
+| cmp_ss_cold_2 | ss_cold_phase_0.67 | phase 0.67 | - | 5.000 | whole |  | 22.3 |
+| cmp_tt_0 | tt_phase_0.0 | phase 0 | - | 5.000 | whole |  | 21.6 |
+| cmp_tt_1 | tt_phase_0.33 | phase 0.33 | - | 5.000 | whole |  | 21.6 |
+| cmp_tt_2 | tt_phase_0.67 | phase 0.67 | - | 5.000 | whole |  | 21.4 |
+
