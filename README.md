@@ -59,10 +59,14 @@ The CI run's verdict: SIGNOFF OPEN (not signed off); wall time 2140 s.
 
 Set-up on a fresh machine of this kind (the EDA tools and the IHP kit under PDK_ROOT are part of the machine):
 
-    make typical     # the main job: builds the sequencer and runs the whole circuit at the typical corner
-    make test        # the project's tests (mod's measurement, the Tian fragment, gm/ID sweep, netlist writer)
+    make typical     # the main job: builds the sequencer and runs the whole circuit (mod) at the typical corner
+    make test        # the project's tests (installs pytest first): mod's and pd's measurements, the soak's
+                     # reading of runs, the Tian fragment, gm/ID sweep, netlist writer
 
-`make signoff` runs the whole sign-off (`signoff run signoff/ashmod.toml`); `make gmid` writes the device tables.
+`make signoff` runs the whole sign-off (`signoff run signoff/ashmod.toml`); `make gmid` writes the device tables;
+`make block BENCH=NAME CORNER=C` runs one block bench (benches/blocks.toml). `make soak` (outside CI, about two hours
+on eight cores) runs the block soak decks and CI's decks at full length, each once more perturbed, and adds every
+stop and the stop rate to doc/soak.md; PART=blocks or PART=decks runs one part.
 CI (`.ci/run`) installs what it uses, builds, runs `make test`, then `signoff run` on every configuration in
 signoff/, prints signoff/pending and fails on SIGNOFF FAIL or ERROR.
 
@@ -84,5 +88,4 @@ signoff/, prints signoff/pending and fails on SIGNOFF FAIL or ERROR.
 | scripts/ | gm/ID table sweep, sequencer synthesis and its SPICE writer |
 | signoff/ | the sign-off configuration, the locked limits copy, the pending list |
 | tests/ | the project's own tests; tests/cases/ holds the inputs they write |
-| docs/ | design notes (design.md), failures (failures.md), review table (review.md) |
-| doc/ | design_review.rst: cases of the second reading of the plan |
+| doc/ | design notes (design.md), design failures (failures.md), the review table (design_review.rst), the soak record (soak.md) |

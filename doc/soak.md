@@ -4,6 +4,11 @@ Written by scripts/soak.py (`make soak`); the newest soak comes first.
 
 ## Soak of commit 4bb0f60 (blocks)
 
+Correction to the heading, which this script then read at the end of the soak: the runs started on the files of
+commit 31d60ce (cmp with its wire loads and equal output inverters, before the skew of 73ab4fd). clkgen_soak did not
+use its `{shift}` parameter then, so signoff refused seven of its nine runs at the start ('error, no run log');
+the two ff_hot runs started after that fix (c57e9bc). The script now reads the commit when the soak starts.
+
 Run by `scripts/soak.py` on 2026-12-26, one ngspice thread a run, eight at once, step limit as each deck sets; 18 runs, 49.49 simulated ms, 2 stops, 7 runs that ended in another error. Stop rate 0.040 per simulated ms, 95 % upper bound 0.127 per ms. Wall time 43 min.
 
 | job | run | perturbation | seed | reached (ms) | result | stop site | wall (min) |
