@@ -51,39 +51,48 @@ vcm = 0.50 V is kept. The stack-up, from the ss_cold table:
 | ota2 (with its 0.25 uA ib sink) | 1.26 uA | 1.5 uA | ota2_ac |
 | bias (own draw; its sinks are counted in the OTAs) | leakage | 1.0 uA | bias_tr |
 | cmp | 0.4 nA static | 0.1 uA | cmp_tr |
-| clkgen | 0.131 uA | 0.3 uA | clkgen_tr |
+| clkgen | 0.069 uA | 0.3 uA | clkgen_tr (clkgen of b17077e) |
 | ashmod_ctrl | 0.016 uA | 0.1 uA | ctrl_seq |
-| sum | 3.94 uA | 6.0 uA | |
+| sum | 3.88 uA | 6.0 uA | |
 
-The whole circuit's figure is mod's i_active_ua: 5.04 uA at ff_hot in its whole run (signoff sim, mod, ff_hot,
-step limit 20 ns); at tt 3.96 uA over the bits that a run reached before ngspice stopped (not a signed figure).
+The whole circuit's figure is pd's i_active_ua (the power and start-up bench, R13).
 
-## Whole circuit (mod)
+## Whole circuit (mod and pd)
 
-benches/mod.sp runs the top ashmod with the synthesised sequencer from power-up: 40 us of power-down with the
-clock held (window 1), the clock from 50 us, en 10 ns after a rising clock edge, reset released on the 16th edge,
-valid on the 32nd, 128 counted bits, en low one period after them, the clock held from a low half, and 20 to 40 us
-after that (window 2). benches/mod_measure.inc reads the figures (tested by tests/test_mod_measure.py).
+The top (ip/ashmod.spice) is the sequencer's kit cells and ashmod_core, which holds bias, clkgen, int1, int2 and cmp.
+benches/mod.sp converts only: supply and references ramp together over 10 us, the clock runs from 15 us, en rises
+10 ns after a rising clock edge, the reset is released on edge 16, valid rises on edge 32 and 128 bits are counted
+after it at vin = vcm + 100 mV (benches/mod_measure.inc, tests/test_mod_measure.py). benches/pd.sp holds the power
+and start-up rows (R13): window 1 with the clock held, en at the worst phase, the 30 us figures, rst on edge 16,
+the active current over the 8 periods after it, en low after period 24, the clock held from a low half, window 2
+(benches/pd_measure.inc, tests/test_pd_measure.py).
 
-Whole runs (CI on commit 5c68a16 unless named): ff_hot ones_density 0.625 (also 0.625 at a 20 ns step limit and
-0.633 at 100 ns with 10 aF node shunts, scratch configurations), rst 249.99 us and valid 499.99 us after en (16 and
-32 periods), vint_err 0.22 mV, bias currents with no measurable change after 30 us, i_pd (window 1) 639 nA, i_active
-5.04 uA; mismatch samples 1 and 3 at tt: ones_density 0.609 and 0.617 (78 and 79 of 128), i_active 3.96 and
-3.84 uA, i_pd 9.10 and 9.06 nA, bias error 0 %, vint_err 4.92 and 7.06 mV. The nominal tt and ss_cold runs and
-samples 2 and 4-8 stop in ngspice ('timestep too small', Design failures, whole circuit) between 0.20 and 2.07 ms,
-so no density is measured there; what they read before the stop: rst and valid on edges 16 and 32 everywhere;
-vint_err 4.32 mV (tt), 2.01 mV (ss_cold), 3.4 to 5.7 mV on the other samples; i_pd window 1 9.10 nA (tt) and
-3.28 nA (ss_cold) against 30 nA at tt.
+### Newton failures (R10, R11) and the step guard
 
-The integrators' distance from vcm 30 us after enable is the tightest figure of the first cut: 4.32 mV at tt
-against 5 mV, and 5 of the 8 mismatch samples read above 5 mV (5.1 to 7.1 mV; the row is judged at the corners, not
-on the samples). rst is still held then (it falls on edge 16, 250 us after en), so the figure is where the reset
-integrators sit, and x2 sets it (sample 1: x2 4.9 mV above vcm, x1 0.3 mV below; sample 3: x2 7.1 mV): vcm plus
-the offset of int2's reset loop, untrimmed on the samples. Not worked on yet (an offset-free reset of int2 or a
-larger ota2 pair are the candidates).
+In ngspice 45 one failed Newton attempt ends a run with the kit's OSDI devices (Known traps, ngspice). The stop
+sites found in this work, and what was done about each (Design failures has the runs):
+- clkgen's slow delay ramps: gone with the chain design (no node that drives a gate slower than 0.175 V/ns).
+- A StrongARM decision near balance (block soak, ss_cold, 215.946 us: the step had grown to 0.54 ns while outn and
+  outp, 11 mV apart, both crossed the output inverters' threshold): the output inverters are skewed so that s and r
+  cannot rise together.
+- The supply ramp at ss_cold (mod, 4.24 us, 100 ns step limit): a step guard in mod, breakpoints 1 to 9 ns apart
+  while vdd crosses 0.2 to 0.8 V.
 
-The ff_hot power-down current (639 nA, stretch limit 300 nA at 105 C) has not been broken down by block yet; it is
-a stretch row and is not yet worked on.
+### Run time
+
+Where mod's time goes (a copy of mod at tt cut at 190 us, seven other runs on the machine, one thread; schematic):
+120 s for 190 us, 0.63 s a simulated us; 9710 time points (2246 rejected by the truncation test) and 35763 Newton
+iterations, 3.35 ms an iteration, 92 % of it loading the devices: 626 MOS, 302 in the analog blocks (206 of them
+in clkgen) and about 320 in the sequencer's 27 kit cells. A period takes about 730 time points: about 150 where the
+100 ns step limit holds in the quiet part of each half, about 570 in the first 60 ns after the two clock edges
+(the kit clock buffer and flops, clkgen's gate sequence and the integrators' switches at 10 to 25 ps steps; the
+delay chains at 0.3 to 0.5 ns steps). So the step limit is not what costs: the same copy with a 500 ns limit took
+114 s; reltol 1e-3 stopped at 46.25 us (the first phase edge after en). With the sequencer as rtl/ashmod_ctrl.sv in
+d_cosim (benches/ctrl_cosim.inc: adc_bridge, Icarus, dac_bridge with 1 ns edges into kit buf_1 cells) the same copy
+took 89.5 s: an iteration costs 2.2 times less, but the bridges near each event double the time points (17828).
+That is a quarter off, not the factor of three that mod's 10 minutes would need, and the kit cells had not stopped
+mod (see the soak), so mod keeps the kit cells, as the architecture's Verification section asks unless they stop it; the
+d_cosim view stays in benches/ as the measured alternative and no configured bench reads it.
 
 ## ota1, int1, stab1, noise1
 
