@@ -57,7 +57,7 @@ echo "run_end_us = $&tran_end_us"
 if tran_end gt ($&m_tend - 1n)
 let vh = $&m_vdd/2
 let tw = $&m_tw
-* steady state, one period from tw (p1 high at tw): p1e, pc, p1 fall; p2e, p2 rise; then p2e, pc, p2 fall; p1e, p1 rise
+* steady state, one period from tw (p1 high at tw): p1e, p1 fall, pc rises; p2e, p2 rise; then p2e, pc, p2 fall; p1e, p1 rise
 meas tran a_p1e_f when v(p1e)=vh fall=1 from=$&tw
 meas tran a_p1_f when v(p1)=vh fall=1 from=$&tw
 meas tran a_pc_r when v(pc)=vh rise=1 from=$&tw
@@ -80,8 +80,8 @@ let lead1 = (a_p1_f - a_p1e_f)*1e9
 let lead2 = (a_p2_f - a_p2e_f)*1e9
 let rise1 = (a_p1_r - a_p1e_r)*1e9
 let rise2 = (a_p2_r - a_p2e_r)*1e9
-let pc_after_p1e = (a_pc_r - a_p1e_f)*1e9
-let pc_before_p1f = (a_p1_f - a_pc_r)*1e9
+let pc_after_p1f = (a_pc_r - a_p1_f)*1e9
+let pc_before_p2e = (a_p2e_r - a_pc_r)*1e9
 let pc_fall_before_p1 = (a_p1e_r - a_pc_f)*1e9
 echo "gap_p1_p2_ns = $&gap12"
 echo "gap_p1b_p2b_ns = $&gap12b"
@@ -91,8 +91,8 @@ echo "lead_p1e_ns = $&lead1"
 echo "lead_p2e_ns = $&lead2"
 echo "rise_p1_after_p1e_ns = $&rise1"
 echo "rise_p2_after_p2e_ns = $&rise2"
-echo "pc_rise_after_p1e_fall_ns = $&pc_after_p1e"
-echo "pc_rise_before_p1_fall_ns = $&pc_before_p1f"
+echo "pc_rise_after_p1_fall_ns = $&pc_after_p1f"
+echo "pc_rise_before_p2e_rise_ns = $&pc_before_p2e"
 echo "pc_fall_before_p1e_rise_ns = $&pc_fall_before_p1"
 * edge rates: 0.6 vdd over the 20-80 % time of every edge of every listed node, from 1 us before the clock starts
 * to the end (en off and on twice).

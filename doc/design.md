@@ -388,11 +388,16 @@ All figures are schematic (kit models, no layout), from the block benches (bench
   (clkgen_tr on the inverter-chain cut of this work); with the limiters off and only 0.06 um2 of switch gate on
   each held node, 1.29 nA.
 - Early phases: p1 = p1e OR d1, d1 = p1e delayed by three slow stages and an inverter, so p1 rises with p1e and
-  falls 5.6-10.4 ns after it. pc = NOT clk * NOT p1e * b; dpb = NAND(y, p2); dn = NOR(y, p2b). The chains' last
+  falls 5.6-10.4 ns after it. pc = NOT clk * NOT p1 * b; dpb = NAND(y, p2); dn = NOR(y, p2b). The chains' last
   nodes drive an inverter, never the NOR pair itself: with a slow stage on the NOR's input, n1 rising kicked fb2
   0.24 V up through the NOR's gate-drain capacitance (Design failures, clkgen).
+- pc rises as p1 falls, so the comparator decides in the gap (t_q 3.8 / 7.8 / 2.9 ns against a gap of 19.1 /
+  28.4 / 15.7 ns). With pc from p1e (the first cut's choice) the decision fell in the 7 ns lead, and its kick on
+  x2, -14 mV through ota2's output, was still there 2 ns before p1 ended, where pd reads the integrators: vint_err
+  14.1 / 8.4 / 19.3 mV (pd in the decks soak, commit 4bb0f60). x2 only feeds the comparator and int2 holds its
+  charge through the kick, so the conversion never saw it; the reading did.
 - clkgen_tr (kit buf_1 clock, 1 ns edges; 30 fF on each output besides the cell's wire loads; signoff sim
-  benches/blocks.toml clkgen_tr, schematic, clkgen of commit b17077e):
+  benches/blocks.toml clkgen_tr, schematic, clkgen of this commit with pc from p1):
   | figure | tt | ss_cold | ff_hot |
   |---|---|---|---|
   | gap p1 fall -> p2e rise (ns) | 19.0 | 28.4 | 15.7 |
@@ -400,8 +405,8 @@ All figures are schematic (kit models, no layout), from the block benches (bench
   | p1e fall -> p1 fall (ns) | 7.0 | 10.4 | 5.6 |
   | p2e fall -> p2 fall (ns) | 6.9 | 10.4 | 5.6 |
   | p1 rise after p1e rise (ns) | 0.3 | 0.5 | 0.2 |
-  | pc rise after p1e fall (ns) | 0.4 | 0.6 | 0.2 |
-  | pc rise before p1 fall (ns) | 6.6 | 9.8 | 5.4 |
+  | pc rise after p1 fall (ns) | 0.4 | 0.6 | 0.2 |
+  | pc rise before p2e rise (ns) | 18.7 | 27.8 | 15.5 |
   | pc fall before next p1e rise (ns) | 26.3 | 39.3 | 21.5 |
   | slowest 20-80 % edge of the 62 nodes that drive a gate (V/ns) | 0.218 | 0.175 | 0.228 |
   | runts (a node crossing one level more often than the other) | 0 | 0 | 0 |

@@ -132,6 +132,13 @@ signoff/ashmod.toml).
 
 ## bias, clkgen, sequencer
 
+- pd's vint_err 14.1 / 8.4 / 19.3 mV (tt / ss_cold / ff_hot; limit 5 mV) with the chain clkgen (pd, decks soak on
+  commit 4bb0f60). A pd copy saving x1 and x2 at tt showed both within 0.5 mV of vcm through the reset, except
+  just after p1e fell: the comparator, strobed by pc from p1e, kicked x2 by -14 mV through ota2's output, and
+  with the lead now 7 ns (30 ns in the first cut) the kick was still there 2 ns before p1's end, where the reading
+  is. Fix: pc rises as p1 falls, so the decision and its kick fall in the gap. The p2 end has its own 7 mV
+  transient 7 ns after p2e falls (int2's switch charge on x2); pd's placement of en reads the p1 end only.
+
 - bias, first cut (plain NMOS diode mirror, L 8 um): ib1 0.282 uA instead of 0.25 (bias_tr tt). Cause: long
   sg13_lv NMOS in moderate inversion keep a strong Vds dependence (13% from 0.3 to 0.8 V); the diode sat at
   0.30 V, the output at 0.8 V. Fix: wide-swing cascode with the reference through an rppd, bottom drains matched
