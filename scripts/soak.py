@@ -93,7 +93,10 @@ def read_run(log_text):
 
 
 def nearest_edge(t, tclk0, period):
-    """The clock edge nearest to t: ('rising' or 'falling', edge time, t - edge)."""
+    """The clock edge nearest to t: ('rising' or 'falling', edge time, t - edge); ('before', tclk0, t - tclk0)
+    when t lies before the first edge less half a half-period (the supply ramp, with the clock not yet running)."""
+    if t < tclk0 - period / 4:
+        return "before", tclk0, t - tclk0
     k = round((t - tclk0) / (period / 2))
     edge = tclk0 + k * period / 2
     return ("rising" if k % 2 == 0 else "falling"), edge, t - edge
@@ -222,7 +225,10 @@ def run_job(job, base, tmax, pool, results, probe):
                    wall_s=os.path.getmtime(log) - os.path.getmtime(os.path.join(folder, "run.sp")))
         if status == "stopped":
             kind, edge, after = nearest_edge(t_stop, deck_param(deck, "tclk0"), deck_param(deck, "T"))
-            row["edge"] = f"{after * 1e9:+.1f} ns from the {kind} clock edge at {edge * 1e6:.3f} us"
+            if kind == "before":
+                row["edge"] = f"{-after * 1e6:.3f} us before the first clock edge (at {edge * 1e6:.3f} us)"
+            else:
+                row["edge"] = f"{after * 1e9:+.1f} ns from the {kind} clock edge at {edge * 1e6:.3f} us"
             if probe:
                 pool.take(1)
                 try:
@@ -248,7 +254,7 @@ def commit():
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def record(results, parts, tmax, wall_s, path, ran_on):
+def record(results, parts, tmax, wall_s, path, ran_on, jobs=8):
     rows, stops, sim_s = [], 0, 0.0
     for r in sorted(results, key=lambda r: (r["job"]["name"], r["run"])):
         job = r["job"]
@@ -274,7 +280,7 @@ def record(results, parts, tmax, wall_s, path, ran_on):
     rate = stops / sim_ms if sim_ms else float("nan")
     bound = poisson_upper(stops) / sim_ms if sim_ms else float("nan")
     text = [f"## Soak of commit {ran_on} ({', '.join(parts)})", "",
-            f"Run by `scripts/soak.py` on {datetime.date.today().isoformat()}, one ngspice thread a run, eight at once, "
+            f"Run by `scripts/soak.py` on {datetime.date.today().isoformat()}, one ngspice thread a run, {jobs} at once, "
             f"step limit {tmax or 'as each deck sets'}; {len(results)} runs, {sim_ms:.2f} simulated ms, "
             f"{stops} stops, {errors} runs that ended in another error. Stop rate {rate:.3f} per simulated ms, "
             f"95 % upper bound {bound:.3f} per ms. Wall time {wall_s / 60:.0f} min.", "",
@@ -321,7 +327,7 @@ def main(argv=None):
         time.sleep(0.2)
     for th in threads:
         th.join()
-    stops, errors = record(results, parts, args.tmax, time.time() - start, args.record, ran_on)
+    stops, errors = record(results, parts, args.tmax, time.time() - start, args.record, ran_on, args.jobs)
     print(f"soak: {len(results)} runs, {stops} stops, {errors} errors; record in {args.record}")
     return 1 if stops or errors else 0
 

@@ -55,6 +55,15 @@ def test_nearest_edge_both_kinds():
     assert after == pytest.approx(-5e-9)
 
 
+def test_stop_before_the_clock_starts():
+    # the supply ramp: 4.2 us with the first edge at 15 us is no edge's neighbour
+    kind, edge, after = soak.nearest_edge(4.2e-6, 15e-6, T)
+    assert kind == "before" and edge == 15e-6 and abs(after + 10.8e-6) < 1e-12
+    # a stop just before the first edge still counts as that edge's
+    kind, edge, after = soak.nearest_edge(15e-6 - 2e-9, 15e-6, T)
+    assert kind == "rising" and abs(after + 2e-9) < 1e-15
+
+
 def test_poisson_bound():
     assert soak.poisson_upper(0) == pytest.approx(2.996, abs=0.002)
     assert soak.poisson_upper(1) == pytest.approx(4.744, abs=0.002)

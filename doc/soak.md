@@ -2,6 +2,25 @@
 
 Written by scripts/soak.py (`make soak`); the newest soak comes first.
 
+## Soak of commit 97a6972 (decks)
+
+Correction to the heading: the runs started on the files of commit 4bb0f60 (clkgen of b17077e, cmp with skewed
+inverters, mod without its ramp guard); the script read the commit at the end then. Only the corner decks ran
+(`--only '^(mod|pd)_(tt|ss_cold|ff_hot)$'`, seven at once), no mismatch samples and no perturbed copies. The
+ss_cold stop lies in the supply ramp, 10.8 us before the first clock edge; its probe failed on a relative
+start-up path (both fixed in the script since).
+
+Run by `scripts/soak.py` on 2026-12-26, one ngspice thread a run, eight at once, step limit as each deck sets; 6 runs, 6.72 simulated ms, 1 stops, 0 runs that ended in another error. Stop rate 0.149 per simulated ms, 95 % upper bound 0.706 per ms. Wall time 34 min.
+
+| job | run | perturbation | seed | reached (ms) | result | stop site | wall (min) |
+|---|---|---|---|---|---|---|---|
+| mod_ff_hot | ff_hot | - | - | 2.547 | whole |  | 32.9 |
+| mod_ss_cold | ss_cold | - | - | 0.004 | stopped | -2951.6 ns from the falling clock edge at 7.187 us; probe failed: [Errno 2] No such file or directory: 'runs/soak/decks1/mod_ss_cold/spec/mod/ss_cold/probe.raw' | 0.1 |
+| mod_tt | tt | - | - | 2.547 | whole |  | 33.6 |
+| pd_ff_hot | ff_hot | - | - | 0.540 | whole |  | 6.9 |
+| pd_ss_cold | ss_cold | - | - | 0.540 | whole |  | 7.2 |
+| pd_tt | tt | - | - | 0.540 | whole |  | 6.9 |
+
 ## Soak of commit 4bb0f60 (blocks)
 
 Correction to the heading, which this script then read at the end of the soak: the runs started on the files of
