@@ -2,6 +2,16 @@
 
 Written by scripts/soak.py (`make soak`); the newest soak comes first.
 
+## Soak of commit 6f48177 (decks)
+
+Run by `scripts/soak.py` on 2026-12-26, one ngspice thread a run, 2 at once, step limit as each deck sets; 3 runs, 1.21 simulated ms, 1 stops, 0 runs that ended in another error. Stop rate 0.827 per simulated ms, 95 % upper bound 3.925 per ms. Wall time 8 min.
+
+| job | run | perturbation | seed | reached (ms) | result | stop site | wall (min) |
+|---|---|---|---|---|---|---|---|
+| pd_ff_hot_moved | ff_hot_shift_3n | shift 3n | - | 0.540 | whole |  | 6.6 |
+| pd_ss_cold_moved | ss_cold_shift_3n | shift 3n | - | 0.540 | whole |  | 6.9 |
+| pd_tt_moved | tt_shift_3n | shift 3n | - | 0.128 | stopped | +0.0 ns from the rising clock edge at 128.125 us; fastest: v(bs) 0 V/ns, v(bsl) 0 V/ns, v(clk) 0 V/ns, v(clkp) 0 V/ns, v(clkr) 0 V/ns | 1.1 |
+
 ## Soak of commit 97a6972 (decks)
 
 Correction to the heading: the runs started on the files of commit 4bb0f60 (clkgen of b17077e, cmp with skewed
