@@ -43,6 +43,14 @@ signoff/ashmod.toml).
   latches of the sequencer, clkgen and cmp pick their power-up states as vdd crosses the thresholds. Fix: a step
   guard in mod, breakpoints 1 to 9 ns apart from 2 to 7 us (a counted pulse train on a node of its own); a copy of
   the stopped run cut at 40 us then ran through the ramp (6354 time points, 48 s).
+- **Stops at a rising clock edge from a quiet state, still open.** pd with en moved 3 ns at tt stopped at
+  128.125 us (the edge where the reset counter first counts) and clkgen_soak alone at ss_cold (en moved 3 ns,
+  step limit 100 ns) at 197.5 us, both exactly on the clock source's breakpoint, with no node moving faster than
+  0 V/ns in the 20 ns before (the soak's probe). The same pd deck cut at 135 us in place of its full length ran
+  through that edge, so the stop hangs on the step history, not on the circuit's state: one run a case proves
+  nothing here. A copy with the clock from a breakpoint-free B-source (tanh of a sine, 1 ns edges) also ran
+  through, for the same reason proving nothing. Both stops have a kit buffer (sg13g2_buf_4) on the clock and no
+  sequencer in the second, so the sequencer's flops are not needed for it. Not fixed; the soak record lists it.
 - **mod never ran at ss_cold in CI.** The sequencer was listed in the sign-off configuration by `netlist =`; the
   rows that hold at every corner (ones_density, bias_settle, int_settle) ask for each cell's schematic and
   stopped with 'ashmod_ctrl has no schematic' before any ss_cold run (CI run of commit c8a46c1), while the
