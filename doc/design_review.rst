@@ -87,14 +87,19 @@ Design notes and Design failures (doc/) hold the longer stories.
      - one failed Newton attempt ends a run with OSDI devices; stops at the gap ramp and in StrongARM decisions
      - R10; 5 fF on cmp's latch nodes and 3 fF on di1, di2, s and r; the step limit and the decks' options
        from the soak (doc/soak.md); the sequencer in mod stays kit cells unless the soak says otherwise.
-     - `make soak` (doc/soak.md); mod whole at every corner and on the 8 samples.
-     - open: see doc/soak.md
+     - Soak record (doc/soak.md): block soak at a 100 ns limit, 18 runs of 5 ms; decks soak: mod and pd at
+       the three corners, pd again with en moved. No stop at a slow ramp since R10; one decision stop before
+       the skew (ss_cold, 215.9 us), none after it in the cmp runs; the supply ramp stop at ss_cold fixed by
+       mod's step guard; stops on a rising clock edge's breakpoint from a quiet state remain (pd tt with en
+       moved, 128.125 us; clkgen alone at ss_cold, 197.5 us).
+     - open: the clock-edge stop is not cured (Design failures, whole circuit)
    * - R12
      - CI time: a whole mod run took about 32 min
      - mod converts only (the power and start-up rows moved to pd, R13); R10 and R11 remove the step limit's
        need.
-     - each landing's closing note: mod's time at each corner and CI's wall time.
-     - open: see R18
+     - decks soak (doc/soak.md): mod 32.9 min at ff_hot and 33.6 min at tt with seven runs at once; pd 6.9 to
+       7.2 min. Where the time goes: Design notes, whole circuit, run time.
+     - open: mod about three times over its 10 minutes
    * - R13
      - i_pd and i_active must include the sequencer's kit cells
      - The rows i_active, i_powerdown, i_powerdown_hot, bias_settle and int_settle read pd, a short transient
@@ -120,20 +125,23 @@ Design notes and Design failures (doc/) hold the longer stories.
      - partly: benches done; datasheet pending
    * - R17
      - the soak ran only mod; pd holds events that no soak covered
-     - pd is in the soak at every corner, once as committed and once with en moved.
-     - `make soak` record (doc/soak.md).
-     - see doc/soak.md
+     - pd is in the soak at every corner, once as committed and once with en moved 3 ns.
+     - Soak record: 5 of 6 pd runs whole; pd at tt with en moved stopped on a rising clock edge (128.125 us).
+     - open: pd does not soak clean, so the kit-cell sequencer stays in mod (its stop is to be cured, not
+       bypassed)
    * - R18
      - 14 long runs on 8 cores make two waves; 12 min a run leaves CI over 30 min
-     - mod aimed at <= 10 min a run with eight at once.
-     - closing notes: mod and CI times.
-     - open: see the closing note of this landing
+     - mod aimed at <= 10 min a run with eight at once; measured and recorded where it is more.
+     - decks soak: mod 33 to 34 min a run with seven at once; CI's wall time in the closing note of this
+       landing.
+     - open: not met
    * - R19
      - 24 runs of 1 ms bound the stop rate only at 0.125 a ms, on decks that CI does not run
      - The soak runs CI's own decks (mod at 3 corners and 8 samples, pd at 3 corners) at full length plus a
        perturbed copy of each (en moved 3 ns, seed 2), and prints the stop rate with its 95 % bound.
-     - `make soak PART=decks` record (doc/soak.md).
-     - see doc/soak.md
+     - Soak record (doc/soak.md): the corner decks of mod and pd whole length, and pd's copies with en moved;
+       the copies of mod with en moved and the 8 samples with seed 2 were not run in this landing (time).
+     - partly
    * - case 1
      - bias settling was averaged over the period that *starts* 30 us after enable, so a current still 2.9 %
        low at 30 us passed a 2 % limit on its average
