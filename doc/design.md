@@ -77,6 +77,15 @@ sites found in this work, and what was done about each (Design failures has the 
   cannot rise together.
 - The supply ramp at ss_cold (mod, 4.24 us, 100 ns step limit): a step guard in mod, breakpoints 1 to 9 ns apart
   while vdd crosses 0.2 to 0.8 V.
+- A rising clock edge's breakpoint, from a quiet state: not cured. pd with en moved 3 ns (tt, 128.125 us) and
+  clkgen alone (ss_cold, en moved 3 ns, 197.5 us) stopped there with nothing moving before; copies of the pd run
+  cut short, or with a breakpoint-free clock, ran through the same edge, so the stop hangs on the step history
+  (Design failures, whole circuit). The soak record (doc/soak.md) counts these stops.
+
+Soak so far (doc/soak.md): the block soak on the clkgen of b17077e and the skewed cmp, 5 ms a run, three en
+placements or triangle phases at each corner, a 100 ns step limit; the decks soak of mod and pd at the corners
+(mod whole at tt and ff_hot, ones density 0.625 at both, with the kit-cell sequencer) and of pd with en moved.
+The copies of mod with en moved and the mismatch samples with a changed seed were not run in this landing.
 
 ### Run time
 
