@@ -39,7 +39,7 @@ Cl11 dn 0 30f
 .control
 * every node that drives a gate, for the edge rates; slowest_edge_node_index counts from 1 along this list
 set edge_nodes = ( xdut.clkb xdut.abar xdut.a xdut.bbar xdut.b xdut.g1b xdut.g2b xdut.n1 xdut.n2 )
-set edge_nodes = ( $edge_nodes xdut.q1 xdut.q2 xdut.pcn xdut.pcb )
+set edge_nodes = ( $edge_nodes xdut.q1 xdut.q2 xdut.pcn xdut.pcb xdut.p1d )
 set edge_nodes = ( $edge_nodes p1eb p1e p2eb p2e p1 p1b p2 p2b pc dpb dn )
 set edge_nodes = ( $edge_nodes xdut.l1_1 xdut.l1_2 xdut.l1_3 xdut.d1 xdut.l2_1 xdut.l2_2 xdut.l2_3 xdut.d2 xdut.enb )
 set edge_nodes = ( $edge_nodes xdut.g1_1 xdut.g1_2 xdut.g1_3 xdut.g1_4 xdut.g1_5 xdut.g1_6 xdut.g1_7 xdut.g1_8 xdut.g1_b xdut.fb1 )

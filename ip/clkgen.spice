@@ -6,8 +6,9 @@
 * Early phases: p1 = p1e OR (p1e delayed), so p1e rises with p1 and falls 3-15 ns before it.
 * Gate latches: a = en AND (NOT clk OR a) opens while clk is low (phases start within one period of en);
 * b = clk*a + en*b*(NOT clk + a) passes a while clk is high, so p2 runs only after a p1. en low clears both at once.
-* pc = NOT clk AND NOT p1 AND b: rises as p1 falls (the start of the gap), falls at the next clk rise, before p1e:
-* the comparator decides in the gap, after int2's sampling phase, so its kickback on x2 dies out in the gap.
+* pc = NOT clk AND NOT p1d AND b, p1d = p1 delayed by one slow stage: rises about 2 ns after p1 falls, falls at the
+* next clk rise, before p1e: the comparator decides in the gap, after int2's sampling phase and apart from p1's own
+* edge, so its kickback on x2 dies out in the gap.
 * dpb = NOT(y AND p2), dn = (NOT y) AND p2. With en low: phases low, b outputs high, pc low, dpb high, dn low.
 * Ports: vdd vss clk en y p1 p1b p1e p1eb p2 p2b p2e p2eb pc dpb dn
 .subckt clkgen vdd vss clk en y p1 p1b p1e p1eb p2 p2b p2e p2eb pc dpb dn
@@ -238,12 +239,14 @@ XMg2b1 g2_b g2_8 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as the l1 buffer
 XMg2b2 g2_b g2_8 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as the l1 buffer
 XMg2b3 fb2 g2_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as the l1 buffer
 XMg2b4 fb2 g2_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as the l1 buffer
-* --- comparator clock: pcb = NOT(NOR3(clk, p1, bbar)), pc = NOT pcb
+* --- comparator clock: p1d = NOT g1_1 (p1 delayed by one slow stage), pcb = NOT(NOR3(clk, p1d, bbar)), pc = NOT pcb
+XMc11 p1d g1_1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum inverter on the slow node g1_1 (1 fF more on it)
+XMc12 p1d g1_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum inverter
 XMc1 pc1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ NOR3 series pull-up
-XMc2 pc2 p1 pc1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ NOR3 series pull-up
+XMc2 pc2 p1d pc1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ NOR3 series pull-up
 XMc3 pcn bbar pc2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ NOR3 series pull-up
 XMc4 pcn clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ NOR3 pull-down
-XMc5 pcn p1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ NOR3 pull-down
+XMc5 pcn p1d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ NOR3 pull-down
 XMc6 pcn bbar vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ NOR3 pull-down
 XMc7 pcb pcn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ buffer
 XMc8 pcb pcn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ buffer

@@ -43,7 +43,12 @@ signoff/ashmod.toml).
   latches of the sequencer, clkgen and cmp pick their power-up states as vdd crosses the thresholds. Fix: a step
   guard in mod, breakpoints 1 to 9 ns apart from 2 to 7 us (a counted pulse train on a node of its own); a copy of
   the stopped run cut at 40 us then ran through the ramp (6354 time points, 48 s).
-- **Stops at a rising clock edge from a quiet state, still open.** pd with en moved 3 ns at tt stopped at
+- **CI's mod stopped where pc rose with p1's fall** (mismatch samples 1 and 6 at tt, 429.07 and 960.32 us, 7.5 and
+  8.5 ns after a falling clock edge; CI of commit 6f48177 on a clean clone) once pc was taken from p1 itself: the
+  comparator's strobe and p1's switch edges in one event. The decks soak before that change (pc from p1e) ran mod
+  whole at tt and ff_hot. Fix: pc from p1 delayed by one slow stage (2.1 / 3.5 / 1.5 ns after p1 falls).
+- **Stops at a rising clock edge from a quiet state, still open.** CI's mod at ss_cold stopped on one too
+  (499.375 us). pd with en moved 3 ns at tt stopped at
   128.125 us (the edge where the reset counter first counts) and clkgen_soak alone at ss_cold (en moved 3 ns,
   step limit 100 ns) at 197.5 us, both exactly on the clock source's breakpoint, with no node moving faster than
   0 V/ns in the 20 ns before (the soak's probe). The same pd deck cut at 135 us in place of its full length ran

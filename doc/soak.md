@@ -2,6 +2,31 @@
 
 Written by scripts/soak.py (`make soak`); the newest soak comes first.
 
+## Soak of commit 92a80be (blocks)
+
+Run by `scripts/soak.py` on 2026-12-26, one ngspice thread a run, eight at once, step limit 100n; 18 runs, 85.20 simulated ms, 1 stops, 0 runs that ended in another error. Stop rate 0.012 per simulated ms, 95 % upper bound 0.056 per ms. Wall time 64 min.
+
+| job | run | perturbation | seed | reached (ms) | result | stop site | wall (min) |
+|---|---|---|---|---|---|---|---|
+| clkgen_ff_hot_0 | ff_hot_shift_0.0_tmax_100n | shift 0 | - | 5.000 | whole |  | 22.9 |
+| clkgen_ff_hot_1 | ff_hot_shift_3n_tmax_100n | shift 3n | - | 5.000 | whole |  | 16.1 |
+| clkgen_ff_hot_2 | ff_hot_shift_7n_tmax_100n | shift 7n | - | 5.000 | whole |  | 16.1 |
+| clkgen_ss_cold_0 | ss_cold_shift_0.0_tmax_100n | shift 0 | - | 5.000 | whole |  | 25.1 |
+| clkgen_ss_cold_1 | ss_cold_shift_3n_tmax_100n | shift 3n | - | 0.198 | stopped | +0.0 ns from the rising clock edge at 197.500 us; fastest: v(clk) 0 V/ns, v(clkp) 0 V/ns, v(clkr) 0 V/ns, v(dn) 0 V/ns, v(dpb) 0 V/ns | 0.6 |
+| clkgen_ss_cold_2 | ss_cold_shift_7n_tmax_100n | shift 7n | - | 5.000 | whole |  | 17.3 |
+| clkgen_tt_0 | tt_shift_0.0_tmax_100n | shift 0 | - | 5.000 | whole |  | 17.7 |
+| clkgen_tt_1 | tt_shift_3n_tmax_100n | shift 3n | - | 5.000 | whole |  | 18.4 |
+| clkgen_tt_2 | tt_shift_7n_tmax_100n | shift 7n | - | 5.000 | whole |  | 18.1 |
+| cmp_ff_hot_0 | ff_hot_phase_0.0_tmax_100n | phase 0 | - | 5.000 | whole |  | 24.6 |
+| cmp_ff_hot_1 | ff_hot_phase_0.33_tmax_100n | phase 0.33 | - | 5.000 | whole |  | 24.9 |
+| cmp_ff_hot_2 | ff_hot_phase_0.67_tmax_100n | phase 0.67 | - | 5.000 | whole |  | 17.4 |
+| cmp_ss_cold_0 | ss_cold_phase_0.0_tmax_100n | phase 0 | - | 5.000 | whole |  | 19.5 |
+| cmp_ss_cold_1 | ss_cold_phase_0.33_tmax_100n | phase 0.33 | - | 5.000 | whole |  | 19.6 |
+| cmp_ss_cold_2 | ss_cold_phase_0.67_tmax_100n | phase 0.67 | - | 5.000 | whole |  | 27.8 |
+| cmp_tt_0 | tt_phase_0.0_tmax_100n | phase 0 | - | 5.000 | whole |  | 19.5 |
+| cmp_tt_1 | tt_phase_0.33_tmax_100n | phase 0.33 | - | 5.000 | whole |  | 20.0 |
+| cmp_tt_2 | tt_phase_0.67_tmax_100n | phase 0.67 | - | 5.000 | whole |  | 19.5 |
+
 ## Soak of commit 6f48177 (decks)
 
 Run by `scripts/soak.py` on 2026-12-26, one ngspice thread a run, 2 at once, step limit as each deck sets; 3 runs, 1.21 simulated ms, 1 stops, 0 runs that ended in another error. Stop rate 0.827 per simulated ms, 95 % upper bound 3.925 per ms. Wall time 8 min.
