@@ -4,6 +4,11 @@ Written by scripts/soak.py (`make soak`); the newest soak comes first.
 
 ## Soak of commit 92a80be (blocks)
 
+Note to the line below: six ran at once (`--jobs 6`; the line's count was fixed text then), beside the decks soak
+and, for its last twenty minutes, CI. The files: clkgen of b17077e (pc from p1e), cmp with skewed output
+inverters. The nine clkgen-with-cmp runs (45 simulated ms near balance) had no stop; the one stop is on a rising
+clock edge's breakpoint with clkgen alone.
+
 Run by `scripts/soak.py` on 2026-12-26, one ngspice thread a run, eight at once, step limit 100n; 18 runs, 85.20 simulated ms, 1 stops, 0 runs that ended in another error. Stop rate 0.012 per simulated ms, 95 % upper bound 0.056 per ms. Wall time 64 min.
 
 | job | run | perturbation | seed | reached (ms) | result | stop site | wall (min) |
