@@ -398,17 +398,16 @@ All figures are schematic (kit models, no layout), from the block benches (bench
   each held node, 1.29 nA.
 - Early phases: p1 = p1e OR d1, d1 = p1e delayed by three slow stages and an inverter, so p1 rises with p1e and
   falls 5.6-10.4 ns after it. pc = NOT clk * NOT p1d * b, p1d = NOT g1_1 (p1 delayed by one slow stage);
-  dpb = NAND(y, p2); dn = NOR(y, p2b). The chains' last
-  nodes drive an inverter, never the NOR pair itself: with a slow stage on the NOR's input, n1 rising kicked fb2
+  dpb = NAND(y, p2); dn = NOR(y, p2b). The chains' last nodes drive an inverter, never the NOR pair itself: with a slow stage on the NOR's input, n1 rising kicked fb2
   0.24 V up through the NOR's gate-drain capacitance (Design failures, clkgen).
 - pc rises one slow stage after p1 falls, so the comparator decides in the gap and its edge stays apart from
   p1's (decision done 5.9 / 11.3 / 4.4 ns into a gap of 19.2 / 28.5 / 15.8 ns, within half of it). With pc
-  straight from p1 the two edges coincided, and CI's mod stopped twice there (Design failures, whole circuit). With pc from p1e (the first cut's choice) the decision fell in the 7 ns lead, and its kick on
-  x2, -14 mV through ota2's output, was still there 2 ns before p1 ended, where pd reads the integrators: vint_err
+  straight from p1 the two edges coincided, and CI's mod stopped twice there (Design failures, whole circuit).
+  With pc from p1e (the first cut's choice) the decision fell in the 7 ns lead, and its kick on x2, -14 mV through ota2's output, was still there 2 ns before p1 ended, where pd reads the integrators: vint_err
   14.1 / 8.4 / 19.3 mV (pd in the decks soak, commit 4bb0f60). x2 only feeds the comparator and int2 holds its
   charge through the kick, so the conversion never saw it; the reading did.
 - clkgen_tr (kit buf_1 clock, 1 ns edges; 30 fF on each output besides the cell's wire loads; signoff sim
-  benches/blocks.toml clkgen_tr, schematic, clkgen of this commit with pc from p1):
+  benches/blocks.toml clkgen_tr, schematic, clkgen of commit d1b8ff8):
   | figure | tt | ss_cold | ff_hot |
   |---|---|---|---|
   | gap p1 fall -> p2e rise (ns) | 19.2 | 28.5 | 15.8 |
@@ -419,7 +418,7 @@ All figures are schematic (kit models, no layout), from the block benches (bench
   | pc rise after p1 fall (ns) | 2.1 | 3.5 | 1.5 |
   | pc rise before p2e rise (ns) | 17.1 | 25.0 | 14.3 |
   | pc fall before next p1e rise (ns) | 26.3 | 39.3 | 21.5 |
-  | slowest 20-80 % edge of the 62 nodes that drive a gate (V/ns) | 0.218 | 0.175 | 0.228 |
+  | slowest 20-80 % edge of the 63 nodes that drive a gate (V/ns) | 0.218 | 0.175 | 0.228 |
   | runts (a node crossing one level more often than the other) | 0 | 0 | 0 |
   | first p1 after en (en 10 ns after a rising edge) (us) | 15.62 | 15.62 | 15.62 |
   | first p1 after en (en 1 us into a low half) (us) | 6.81 | 6.82 | 6.81 |
