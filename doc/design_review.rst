@@ -79,8 +79,8 @@ Design notes and Design failures (doc/) hold the longer stories.
        failed its Newton steps
      - clkgen rebuilt: gaps and lead from chains of slow stages, each 2.6 uA from long limiters into about
        12 fF (0.2 V/ns); keepers hold the chains' idle levels while en is low, so no node ramps at power-up;
-       clkgen_tr prints the gap, the lead and the slowest edge of the 62 nodes that drive a gate.
-     - clkgen_tr (clkgen of commit b17077e), tt / ss_cold / ff_hot: gap 19.0 / 28.4 / 15.7 ns (limit 10-50),
+       clkgen_tr prints the gap, the lead and the slowest edge of the 54 listed nodes that drive a gate.
+     - clkgen_tr (clkgen of commit d1b8ff8), tt / ss_cold / ff_hot: gap 19.2 / 28.5 / 15.8 ns (limit 10-50),
        lead 7.0 / 10.4 / 5.6 ns (3-15), slowest edge 0.218 / 0.175 / 0.228 V/ns (>= 0.1), no runt.
      - handled
    * - R11

@@ -418,7 +418,7 @@ All figures are schematic (kit models, no layout), from the block benches (bench
   | pc rise after p1 fall (ns) | 2.1 | 3.5 | 1.5 |
   | pc rise before p2e rise (ns) | 17.1 | 25.0 | 14.3 |
   | pc fall before next p1e rise (ns) | 26.3 | 39.3 | 21.5 |
-  | slowest 20-80 % edge of the 63 nodes that drive a gate (V/ns) | 0.218 | 0.175 | 0.228 |
+  | slowest 20-80 % edge of the 54 nodes that drive a gate (V/ns) | 0.218 | 0.175 | 0.228 |
   | runts (a node crossing one level more often than the other) | 0 | 0 | 0 |
   | first p1 after en (en 10 ns after a rising edge) (us) | 15.62 | 15.62 | 15.62 |
   | first p1 after en (en 1 us into a low half) (us) | 6.81 | 6.82 | 6.81 |
