@@ -67,6 +67,18 @@ and start-up rows (R13): window 1 with the clock held, en at the worst phase, th
 the active current over the 8 periods after it, en low after period 24, the clock held from a low half, window 2
 (benches/pd_measure.inc, tests/test_pd_measure.py).
 
+pd at the three corners (signoff sim signoff/ashmod.toml pd, commit d1b8ff8's circuit, schematic, three at once,
+about 7.5 minutes each):
+
+| figure | tt | ss_cold | ff_hot | limit (row) |
+|---|---|---|---|---|
+| power-down current, window 1 / window 2 (nA) | 8.67 / 6.84 | 2.96 / 0.55 | 665.6 / 654.8 | 30 at tt (i_powerdown), 300 at ff_hot (stretch) |
+| ibias pin current in power-down (nA) | 0.0012 | 0.0011 | 0.0153 | (R7, printed beside) |
+| active current over 8 periods after rst falls (uA) | 3.92 | 3.74 | 5.12 | 10 at tt (i_active) |
+| bias currents at 30 us against their final values (%) | 0 | 0.00004 | 0.00004 | 2 (bias_settle) |
+| integrators' distance from vcm at the last phase end before 30 us (mV) | 0.05 | 0.20 | 0.09 | 5 (int_settle) |
+| rst after en (us) | 249.99 | 249.99 | 249.99 | edge 16 |
+
 ### Newton failures (R10, R11) and the step guard
 
 In ngspice 45 one failed Newton attempt ends a run with the kit's OSDI devices (Known traps, ngspice). The stop
