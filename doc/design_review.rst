@@ -61,7 +61,7 @@ Design notes and Design failures (doc/) hold the longer stories.
      - ibias is tied to vss while disabled; the benches switch the reference with en through a 1 ns edge,
        clamped to its supply, and print the pin current beside i(vdd).
      - bias_tr: vdd current with en = 0 0.06 / 0.12 / 3.1 nA; pd prints the ibias pin current beside
-       i_pd_na.
+       i_pd_na: 0.0012 / 0.0011 / 0.0153 nA in power-down.
      - handled
    * - R8
      - the clock stopped while enabled leaves valid high on stale data
@@ -105,8 +105,10 @@ Design notes and Design failures (doc/) hold the longer stories.
      - The rows i_active, i_powerdown, i_powerdown_hot, bias_settle and int_settle read pd, a short transient
        of the whole macro with the kit-cell sequencer (benches/pd.sp, commit 41b2933); mod keeps the ones
        density rows.
-     - pd at every corner; tests/test_pd_measure.py.
-     - handled
+     - pd at every corner (signoff sim, circuit of d1b8ff8): power-down 8.67 / 2.96 / 665.6 nA, active
+       3.92 / 3.74 / 5.12 uA, bias 0 / 0.00004 / 0.00004 %, integrators 0.05 / 0.20 / 0.09 mV (tt / ss_cold /
+       ff_hot); tests/test_pd_measure.py.
+     - handled; the ff_hot power-down misses the stretch row (300 nA)
    * - R14
      - ota2's NMOS mirror (0.3 x 4 um) puts int2's reset output 3.4-7.1 mV from vcm on the mismatch samples
      - Not changed yet: ota2's mirror and pair are to be sized for sigma(vos) <= 1.5 mV.
