@@ -58,9 +58,10 @@ signoff/ashmod.toml).
   sequencer in the second, so the sequencer's flops are not needed for it. The stops are repeatable for a given
   deck: CI's mod at ss_cold stopped at 499.375 us on commits 6f48177 and d1b8ff8 alike, and the same clkgen soak
   deck stopped at 197.5 us again when run by hand. Copies run by hand: the clkgen deck with its clock source
-  straight into buf_4 (no 1 kOhm and 1 pF) and with no buf_4 both ran past 197.5 us; pd's stopped deck without
-  the clock's RC ran past 128.125 us; but mod at ss_cold with its clock moved 0.1 ns stopped at 93.125 us (a rising
-  edge) with and without the RC. So the RC is not the cause either. Not fixed; the soak record lists the stops.
+  straight into buf_4 (no 1 kOhm and 1 pF) and with no buf_4 were both still running at well over the wall time
+  the original took to stop (stopped by hand, so 'passed 197.5 us' is read from time, not from a log); pd's
+  stopped deck without the clock's RC likewise; but mod at ss_cold with its clock moved 0.1 ns stopped at
+  93.125 us (a rising edge) with and without the RC. So the RC is not the cause on its own. Not fixed; the soak record lists the stops.
 - **mod never ran at ss_cold in CI.** The sequencer was listed in the sign-off configuration by `netlist =`; the
   rows that hold at every corner (ones_density, bias_settle, int_settle) ask for each cell's schematic and
   stopped with 'ashmod_ctrl has no schematic' before any ss_cold run (CI run of commit c8a46c1), while the
