@@ -23,25 +23,25 @@ voltage follower).
 
 ## Results
 
-Figures from CI's `signoff run signoff/ashmod.toml` on commit 5c68a16 (2026-12-25), schematic netlists with the
-kit's models (no layout is drawn yet, no model is built yet). "stopped" means ngspice ended the mod transient with
-'timestep too small' before the row's window (Design failures, whole circuit); the figure read before the stop is
-given where there is one. Rows not met or not measured stand in signoff/pending.
+Figures from CI's `signoff run signoff/ashmod.toml` on commit dd7366f (2026-12-26, a clean clone with an empty
+HOME), schematic netlists with the kit's models (no layout is drawn yet, no model is built yet). "stopped" means
+ngspice ended the mod transient with 'timestep too small' before the row's window (Design failures, whole
+circuit). Rows not met or not measured stand in signoff/pending.
 
 | row | limit | figure at tt | other corners and samples | view | status |
 |---|---|---|---|---|---|
-| ones_density_tt | 0.605 to 0.645 | not measured: stopped at 2.07 ms of 2.68 ms | - | schematic | pending |
-| ones_density | 0.605 to 0.645 | not measured (as above) | ff_hot 0.625; ss_cold stopped at 1.96 ms | schematic | pending |
-| ones_density_mismatch | 0.605 to 0.645, 8 samples | - | samples 1 and 3: 0.609, 0.617; samples 2, 4-8 stopped at 0.20-1.89 ms | schematic | pending |
-| i_active | at most 10 uA | not measured (needs the 128 bits) | ff_hot 5.04 uA; samples 1 and 3: 3.96, 3.84 uA | schematic | pending |
-| i_powerdown | at most 30 nA | not measured (window 2 after the stop); window 1 9.10 nA | ss_cold window 1 3.28 nA; samples 1 and 3: 9.10, 9.06 nA | schematic | pending |
-| i_powerdown_hot (stretch) | at most 300 nA | - | ff_hot 639 nA | schematic | missed (stretch, gates nothing) |
-| bias_settle | at most 2 % | not measured (the final value is read after the stop) | ff_hot 0.00 %; samples 1 and 3: 0 % | schematic | pending |
-| int_settle | at most 5 mV | not measured as a row (run stopped); 4.32 mV read before the stop | ss_cold 2.01 mV (before the stop); ff_hot 0.22 mV; samples 1-8: 3.4 to 7.1 mV (not judged) | schematic | pending |
-| pm_int1 | at least 55 deg | 70.3 deg | ss_cold 82.2, ff_hot 67.4 deg | schematic | met |
-| pm_int1_hold | at least 45 deg | 77.5 deg | ss_cold 80.2, ff_hot 74.6 deg | schematic | met |
-| pm_int2 | at least 45 deg | 97.6 deg | ss_cold 110.4, ff_hot 90.6 deg | schematic | met |
-| pm_int2_hold | at least 45 deg | 107.2 deg | ss_cold 122.8, ff_hot 95.9 deg | schematic | met |
+| ones_density_tt | 0.605 to 0.645 | 0.625 (80 of 128) | - | schematic | met |
+| ones_density | 0.605 to 0.645 | 0.625 | ff_hot 0.625; ss_cold stopped at 499.375 us (a rising clock edge) | schematic | pending |
+| ones_density_mismatch | 0.605 to 0.645, 8 samples | - | samples 1, 2, 3, 7, 8: 0.625, 0.633, 0.625, 0.625, 0.625; samples 4, 5, 6 stopped at 843.2, 499.4, 1093.2 us | schematic | pending |
+| i_active | at most 10 uA | 3.92 uA (pd) | - (tt only) | schematic | met |
+| i_powerdown | at most 30 nA | 8.67 nA (pd) | - (tt only) | schematic | met |
+| i_powerdown_hot (stretch) | at most 300 nA | - | ff_hot 665.6 nA | schematic | missed (stretch, gates nothing) |
+| bias_settle | at most 2 % | 0 % | ss_cold 0.00004 %, ff_hot 0.00004 % | schematic | met |
+| int_settle | at most 5 mV | 0.05 mV | ss_cold 0.20 mV, ff_hot 0.09 mV | schematic | met |
+| pm_int1 | at least 55 deg | - | 67.4 (ff_hot) to 82.2 deg over the corners | schematic | met |
+| pm_int1_hold | at least 45 deg | - | 74.6 (ff_hot) to 80.2 deg | schematic | met |
+| pm_int2 | at least 45 deg | - | 90.6 (ff_hot) to 110.4 deg | schematic | met |
+| pm_int2_hold | at least 45 deg | - | 95.9 (ff_hot) to 122.8 deg | schematic | met |
 | noise_ota1 | at most 25 uV | 8.64 uV | - (tt only) | schematic (.noise) | met |
 | sndr | at least 70 dB | not built (model) | - | model | pending |
 | sndr_tt (stretch) | at least 78 dB | not built (model) | - | model | not measured |
@@ -53,7 +53,8 @@ given where there is one. Rows not met or not measured stand in signoff/pending.
 | ctrl_slack_fast | at least 0 ns | not built (ctrl_flow) | - | layout flow | pending |
 | area_int1 (stretch) | reported | not drawn yet | - | layout | not measured |
 
-The CI run's verdict: SIGNOFF OPEN (not signed off); wall time 2140 s.
+The CI run's verdict: SIGNOFF OPEN (not signed off); wall time 2872 s (47.9 min, against the 30-minute aim). A
+whole mod run took 34.8 to 36.0 min with eight at once, pd 6.9 to 8.0 min.
 
 ## Use
 
