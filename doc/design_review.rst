@@ -41,8 +41,9 @@ Design notes and Design failures (doc/) hold the longer stories.
      - low-Vth long switches at the virtual grounds multiply the OTA offset through G*vos
      - Every switch on vg1, vg2 and the sampling capacitors' right plates is a short narrow NMOS (W 0.39-0.45
        um, L 0.13-0.15 um). The model's leakage term comes with the model.
-     - mod's ones_density at ff_hot (the leakage corner) and on the 8 mismatch samples.
-     - handled in the circuit; the model's term pending
+     - CI on dd7366f: ones density 0.625 at ff_hot (the leakage corner); samples 1, 2, 3, 7, 8: 0.625, 0.633,
+       0.625, 0.625, 0.625 (samples 4-6 stopped in ngspice).
+     - handled in the circuit; three samples and the model's term pending
    * - R5
      - input transmission gate dead band at ss_cold
      - S1 is a TG of L 0.5 um devices (N W 2, P W 4).
@@ -72,8 +73,8 @@ Design notes and Design failures (doc/) hold the longer stories.
    * - R9
      - CI time
      - One mod run timed at each corner; CI's wall time in the closing note of each landing.
-     - see R12 and R18.
-     - see R18
+     - CI on dd7366f: 2872 s (47.9 min); whole mod runs 34.8 to 36.0 min with eight at once.
+     - open: see R18
    * - R10
      - the gap and lead delays ramped at about 1 V/us through sharpening inverters, where the whole circuit
        failed its Newton steps
@@ -92,7 +93,8 @@ Design notes and Design failures (doc/) hold the longer stories.
        the skew (ss_cold, 215.9 us), none after it in the cmp runs; the supply ramp stop at ss_cold fixed by
        mod's step guard; stops on a rising clock edge's breakpoint from a quiet state remain (pd tt with en
        moved, 128.125 us; clkgen alone at ss_cold, 197.5 us).
-     - open: the clock-edge stop is not cured (Design failures, whole circuit)
+     - open: the clock-edge stops are not cured (Design failures, whole circuit); CI on dd7366f: mod whole at
+       tt and ff_hot and on 5 of 8 samples, stopped at ss_cold and on samples 4, 5 and 6
    * - R12
      - CI time: a whole mod run took about 32 min
      - mod converts only (the power and start-up rows moved to pd, R13); R10 and R11 remove the step limit's
@@ -134,8 +136,7 @@ Design notes and Design failures (doc/) hold the longer stories.
    * - R18
      - 14 long runs on 8 cores make two waves; 12 min a run leaves CI over 30 min
      - mod aimed at <= 10 min a run with eight at once; measured and recorded where it is more.
-     - decks soak: mod 33 to 34 min a run with seven at once; CI's wall time in the closing note of this
-       landing.
+     - CI on dd7366f: mod 34.8 to 36.0 min a run with eight at once, pd 6.9 to 8.0 min, CI 47.9 min.
      - open: not met
    * - R19
      - 24 runs of 1 ms bound the stop rate only at 0.125 a ms, on decks that CI does not run
