@@ -111,9 +111,10 @@ delay chains at 0.3 to 0.5 ns steps). So the step limit is not what costs: the s
 114 s; reltol 1e-3 stopped at 46.25 us (the first phase edge after en). With the sequencer as rtl/ashmod_ctrl.sv in
 d_cosim (benches/ctrl_cosim.inc: adc_bridge, Icarus, dac_bridge with 1 ns edges into kit buf_1 cells) the same copy
 took 89.5 s: an iteration costs 2.2 times less, but the bridges near each event double the time points (17828).
-That is a quarter off, not the factor of three that mod's 10 minutes would need, and the kit cells had not stopped
-mod (see the soak), so mod keeps the kit cells, as the architecture's Verification section asks unless they stop it; the
-d_cosim view stays in benches/ as the measured alternative and no configured bench reads it.
+That is a quarter off, not the factor of three that mod's 10 minutes would need. And pd, which keeps the kit
+cells, stopped on a rising clock edge too (soak, tt with en moved), as did clkgen alone with no sequencer, so by
+the architecture's Verification section the stop is to be cured, not bypassed: mod keeps the kit cells. The
+d_cosim view stays in benches/ as the measured alternative; no configured bench reads it.
 
 ## ota1, int1, stab1, noise1
 
