@@ -48,7 +48,8 @@ signoff/ashmod.toml).
   comparator's strobe and p1's switch edges in one event. The decks soak before that change (pc from p1e) ran mod
   whole at tt and ff_hot. Fix: pc from p1 delayed by one slow stage (2.1 / 3.5 / 1.5 ns after p1 falls).
 - **Stops at a rising clock edge from a quiet state, still open.** CI's mod at ss_cold stopped on one too
-  (499.375 us). pd with en moved 3 ns at tt stopped at
+  (499.375 us, and sample 5 at the same edge; CI of dd7366f). Samples 4 and 6 of that CI stopped 27 and 25 ns
+  after a rising edge (843.152 and 1093.15 us), where the gap ends and p1e and p1 rise. pd with en moved 3 ns at tt stopped at
   128.125 us (the edge where the reset counter first counts) and clkgen_soak alone at ss_cold (en moved 3 ns,
   step limit 100 ns) at 197.5 us, both exactly on the clock source's breakpoint, with no node moving faster than
   0 V/ns in the 20 ns before (the soak's probe). The same pd deck cut at 135 us in place of its full length ran
