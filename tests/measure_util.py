@@ -37,6 +37,11 @@ def phase_edges(first_edge, period, vdd, end, start=None):
     return p1, p2
 
 
+def control_tail(tran_end, lets, measure):
+    """The deck's end: a transient to tran_end, the vectors the measurement reads, then the measurement itself."""
+    return [".control", f"tran 20n {tran_end:.9e} 0 100n", *lets, ".endc", f".include {measure}", ".end"]
+
+
 def write_deck(folder, lines, name="case.sp"):
     path = os.path.join(folder, name)
     with open(path, "w") as handle:

@@ -7,7 +7,7 @@ import os
 
 import pytest
 
-from measure_util import run, steps, write_deck
+from measure_util import control_tail, run, steps, write_deck
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 MEASURE = os.path.join(ROOT, "benches", "mod_measure.inc")
@@ -43,12 +43,8 @@ def deck(tmp, valid=True, rst=True, tran_end=TEND + 1e-6, x1_mv=3.0):
         "Vcm vcm 0 0.5",
         f"Vx1 x1 0 {steps(x1, TEND + 2e-6)}",
         f"Vrst rst 0 {steps([(0.0, VDD), (TRST, 0.0)], TEND + 2e-6) if rst else VDD}",
-        ".control",
-        f"tran 20n {tran_end:.9e} 0 100n",
-        "let vbs = v(bs)", "let vvalid = v(valid)", "let vcmp = v(vcm)", "let vx1 = v(x1)", "let vrst = v(rst)",
-        ".endc",
-        f".include {MEASURE}",
-        ".end"]
+        *control_tail(tran_end, ["let vbs = v(bs)", "let vvalid = v(valid)", "let vcmp = v(vcm)",
+                                  "let vx1 = v(x1)", "let vrst = v(rst)"], MEASURE)]
     return write_deck(tmp, lines)
 
 

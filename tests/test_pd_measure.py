@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from measure_util import phase_edges, run, steps, write_deck
+from measure_util import control_tail, phase_edges, run, steps, write_deck
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 MEASURE = os.path.join(ROOT, "benches", "pd_measure.inc")
@@ -74,12 +74,8 @@ def deck(tmp, pd=(5e-9, 12e-9), ib=(245e-9, 252e-9), x1=(2.0, -4.0), x2=(1.0, 1.
         f"Vx1 x1 0 {integrator(*x1)}", f"Vx2 x2 0 {integrator(*x2)}",
         f"Vp1 p1 0 {level(p1)}", f"Vp2 p2 0 {level(p2)}",
         f"Vrst rst 0 {rst_wave}",
-        ".control",
-        f"tran 20n {tran_end:.9e} 0 100n",
-        *(f"let {name} = {source}" for name, source in vectors.items() if name not in omit),
-        ".endc",
-        f".include {MEASURE}",
-        ".end"]
+        *control_tail(tran_end, [f"let {name} = {source}" for name, source in vectors.items() if name not in omit],
+                      MEASURE)]
     return write_deck(tmp, lines)
 
 
