@@ -77,16 +77,17 @@ signoff/, prints signoff/pending and fails on SIGNOFF FAIL or ERROR.
   (signoff/ashmod.limits.toml, a byte-equal copy of the lock) at the tt, ss_cold and ff_hot corners and on
   mismatch samples. Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
   everything that fails stands in signoff/pending.
-- ngspice (with the kit's OSDI models), Yosys (with read_slang), Python 3 with pytest, GNU make.
+- ngspice (with the kit's OSDI models), Yosys (with read_slang), Icarus Verilog (the sequencer's RTL for
+  d_cosim, benches/ctrl_cosim.inc), Python 3 with pytest, GNU make.
 
 ## Layout of the project
 
 | folder | what |
 |---|---|
-| ip/ | one SPICE subcircuit a file: bias, ota1, int1, ota2, int2, cmp, clkgen and the top ashmod |
+| ip/ | one SPICE subcircuit a file: bias, ota1, int1, ota2, int2, cmp, clkgen and the top ashmod (sequencer and ashmod_core) |
 | rtl/ | the sequencer, ashmod_ctrl.sv |
-| benches/ | plain ngspice decks: mod, stab1, stab2, noise1 (locked) and each block's own benches |
-| scripts/ | gm/ID table sweep, sequencer synthesis and its SPICE writer |
+| benches/ | plain ngspice decks: mod, pd, stab1, stab2, noise1 (locked), each block's own benches and the block soak decks |
+| scripts/ | gm/ID table sweep, sequencer synthesis and its SPICE writer, the soak |
 | signoff/ | the sign-off configuration, the locked limits copy, the pending list |
 | tests/ | the project's own tests; tests/cases/ holds the inputs they write |
 | doc/ | design notes (design.md), design failures (failures.md), the review table (design_review.rst), the soak record (soak.md) |
