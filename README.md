@@ -53,7 +53,8 @@ circuit). Rows not met or not measured stand in signoff/pending.
 | ctrl_slack_fast | at least 0 ns | not built (ctrl_flow) | - | layout flow | pending |
 | area_int1 (stretch) | reported | not drawn yet | - | layout | not measured |
 
-The CI run's verdict: SIGNOFF OPEN (not signed off); wall time 2872 s (47.9 min, against the 30-minute aim). A
+The CI run's verdict: SIGNOFF OPEN (not signed off); wall time 2872 s (47.9 min, against the 30-minute aim). CI on
+a96d396 (the same circuit) gave the same rows, the same stops at the same times, in 2861 s. A
 whole mod run took 34.8 to 36.0 min with eight at once, pd 6.9 to 8.0 min.
 
 ## Use
