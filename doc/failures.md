@@ -82,6 +82,13 @@ signoff/ashmod.toml).
 - **A missing data-valid edge printed a density of 0.** Fix: every figure that needs an edge is printed only
   when that edge was found (test_missing_valid_gives_no_density).
 
+- **The soak script's own faults (first soaks of this work).** clkgen_soak set its en shift inside an expression,
+  so signoff refused seven runs that passed `shift` (a deck must use `{shift}` literally): fix, `.param en_shift =
+  {shift}` as mod does. The probe of a stop reran ngspice with a relative start-up path from inside the run's
+  folder, so the kit's models were missing and every probe failed: fix, an absolute path. The record's heading read
+  the commit when the soak ended, not when it started: fix, read at the start (the first two records carry a
+  correction).
+
 ## ota1, int1, stab1, noise1
 
 - **ota1 inverted.** First netlist put inp on the pair device whose drain is the mirror diode: inp became the
