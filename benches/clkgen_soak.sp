@@ -16,6 +16,7 @@ Vio vio 0 {vdd}
 * CLOCK
 * 1 ns edges through 1 kOhm and 1 pF into a kit buffer, as the sequencer's benches drive their clock
 Vclkp clkp 0 PULSE(0 {vdd} {tclk0} 1n 1n {T/2 - 1n} {T})
+.include benches/clock_guard.inc
 Rclk clkp clkr 1k
 Cclk clkr 0 1p
 Xbclk clk clkr vio 0 sg13g2_buf_4

@@ -18,6 +18,7 @@ Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
 * clk, en and y through kit buffers on their own supply; y changes 50 ns after clk falls, as the comparator's would
 Vclkp clkp 0 PULSE(0 {vdd} {tclk0} 1n 1n {T/2 - 1n} {T})
+.include benches/clock_guard.inc
 Xbclk clk clkp vio 0 sg13g2_buf_1
 Vens ens 0 PWL(0 0 {t0} 0 {t0 + 1n} {vdd} {toff1} {vdd} {toff1 + 1n} 0 {ton2} 0 {ton2 + 1n} {vdd} {toff2} {vdd} {toff2 + 1n} 0)
 Xben en ens vio 0 sg13g2_buf_1

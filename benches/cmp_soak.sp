@@ -19,6 +19,7 @@ Vio vio 0 {vdd}
 * CLOCK AND ENABLE
 * ideal edges reach the kit buffers through 1 kOhm and 1 pF; clk through buf_4, as in mod
 Vclkp clkr 0 PULSE(0 {vdd} {tclk0} 1n 1n {T/2 - 1n} {T})
+.include benches/clock_guard.inc
 Rclk clkr clkp 1k
 Cclk clkp 0 1p
 Xbclk clk clkp vio 0 sg13g2_buf_4

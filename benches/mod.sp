@@ -45,6 +45,7 @@ Crn vrefn 0 1p
 * Every ideal edge reaches a kit cell through 1 kOhm and 1 pF. The clock buffer is buf_4: with buf_1 the
 * sequencer's clock edges stopped ngspice.
 Vclkp clkr 0 PULSE(0 {vdd} {tclk0} 1n 1n {T/2 - 1n} {T})
+.include benches/clock_guard.inc
 Rclk clkr clkp 1k
 Cclk clkp 0 1p
 Xbclk clk clkp vio 0 sg13g2_buf_4

@@ -48,6 +48,7 @@ Crn vrefn 0 1p
 * The kit AND gate stops the clock without a glitch (run falls inside a low half), and buf_4 drives the pin (with
 * buf_1 the sequencer's clock edges stopped ngspice). Every ideal edge reaches a gate through 1 kOhm and 1 pF.
 Vclkp clkr 0 PULSE(0 {vdd} {tclk0} 1n 1n {T/2 - 1n} {T})
+.include benches/clock_guard.inc
 Rclk clkr clkp 1k
 Cclk clkp 0 1p
 Vrun runr 0 PWL(0 {vdd} {tstop} {vdd} {tstop + 1n} 0)
