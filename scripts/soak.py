@@ -37,14 +37,16 @@ def deck_jobs():
             for corner in CORNERS:
                 jobs.append(dict(name=f"{bench}_{corner}{copy}", config=DECKS, bench=bench, corner=corner,
                                  at=at, samples=0))
+        # signoff runs the nominal tt with the 8 samples: nine runs, all at once on the eight cores the job holds
+        # (one wave of runs a ninth slower, in place of a second wave of one run on eight held cores)
         jobs.append(dict(name=f"mod_samples{copy}", config=DECKS, bench="mod", corner="tt", at=at, samples=8,
-                         seed=seed, cores=8))
+                         seed=seed, cores=8, runs_at_once=9))
     return jobs
 
 
 def command(job, out, tmax):
     cmd = ["signoff", "sim", job["config"], job["bench"], "--corner", job["corner"], "--out", out,
-           "-j", str(job.get("cores", 1))]
+           "-j", str(job.get("runs_at_once", job.get("cores", 1)))]
     if "samples" in job:
         cmd += ["--samples", str(job["samples"])]
     if job.get("seed") is not None:

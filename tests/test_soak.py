@@ -119,3 +119,14 @@ def test_garbled_raw_fails(tmp_path):
         soak.read_ascii_raw(str(bad))
     with pytest.raises(OSError):
         soak.read_ascii_raw(str(tmp_path / "missing.raw"))
+
+
+def test_samples_job_holds_eight_cores_and_runs_nine():
+    jobs = {j["name"]: j for j in soak.deck_jobs()}
+    job = jobs["mod_samples_moved"]
+    cmd = soak.command(job, "out", None)
+    assert job["cores"] == 8
+    assert cmd[cmd.index("-j") + 1] == "9"
+    assert cmd[cmd.index("--seed") + 1] == "2" and cmd[cmd.index("--samples") + 1] == "8"
+    single = soak.command(jobs["pd_tt"], "out", "30n")
+    assert single[single.index("-j") + 1] == "1" and "tmax=30n" in single

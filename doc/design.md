@@ -89,10 +89,14 @@ sites found in this work, and what was done about each (Design failures has the 
   cannot rise together.
 - The supply ramp at ss_cold (mod, 4.24 us, 100 ns step limit): a step guard in mod, breakpoints 1 to 9 ns apart
   while vdd crosses 0.2 to 0.8 V.
-- A rising clock edge's breakpoint, from a quiet state: not cured. pd with en moved 3 ns (tt, 128.125 us) and
-  clkgen alone (ss_cold, en moved 3 ns, 197.5 us) stopped there with nothing moving before; copies of the pd run
-  cut short, or with a breakpoint-free clock, ran through the same edge, so the stop hangs on the step history
-  (Design failures, whole circuit). The soak record (doc/soak.md) counts these stops.
+- A rising clock edge's breakpoint, from a quiet state: ngspice's PULSE source skips the breakpoint at the end of
+  an edge now and then (its period fold rounds an ulp low), and the first step after the edge is then 10 ns, across
+  the edge, the kit clock buffer and every flop. benches/clock_guard.inc puts a second PULSE source, 0.3 ns later,
+  beside the clock in mod, pd, clkgen_tr and both soak decks.
+- Behind every stop: a Newton iterate that runs away (PSP has no voltage limiting) to tens or hundreds of volts on
+  a node of a fF or two at a clock edge, and now and then to 1e31 V and NaN. Every node now carries at least 1 fF
+  (`cshunt=1f` in both configurations), a floor under the wire loads that cut such attempts three to twelve times
+  (Design failures, whole circuit, has the runs and the counts).
 
 Soak so far (doc/soak.md): the block soak on the clkgen of b17077e and the skewed cmp, 5 ms a run, three en
 placements or triangle phases at each corner, a 100 ns step limit; the decks soak of mod and pd at the corners
@@ -339,6 +343,9 @@ is always active in p2. The two DAC steps agree with the coefficients within 0.3
 | supply current, ck low / ck high after decision (nA) | 0.43 / 0.42 | 0.18 / 0.02 | 23 / 36 |
 | kickback peak on inm (1 kOhm, no other load) (mV) | 4.7 | 2.9 | 5.2 |
 
+With the 1 fF floor on every node (cshunt, commit 7fba15e), cmp_tr at tt only: decision 3.84 ns, 0 wrong of 6;
+the other corners were not rerun at block level.
+
 - Resolution margin: ±0.2 mV is decided correctly at ff_hot and ss_cold. At ff_hot ±0.05 mV gives 3 errors in
   6, so the kick-induced offset there is between 0.05 and 0.2 mV. This was run on copies of the cmp_tr deck, not
   a registered bench.
@@ -439,3 +446,6 @@ All figures are schematic (kit models, no layout), from the block benches (bench
   | supply current, en low, clock held (nA) | 1.31 | 0.069 | 146 |
   DAC selects right in two successive p2 of opposite y; with en low all phases, pc and dn stay low, the b
   outputs and dpb high (clock running and held).
+  With the 1 fF floor on every node (cshunt, commit 7fba15e), clkgen_tr at tt only: gap 22.1 ns, lead 7.9 ns, pc
+  2.4 ns after p1, slowest edge 0.187 V/ns, all inside their bounds; ss_cold and ff_hot were not rerun at block
+  level (mod and pd run clkgen at every corner in the whole circuit).

@@ -47,7 +47,7 @@ signoff/ashmod.toml).
   8.5 ns after a falling clock edge; CI of commit 6f48177 on a clean clone) once pc was taken from p1 itself: the
   comparator's strobe and p1's switch edges in one event. The decks soak before that change (pc from p1e) ran mod
   whole at tt and ff_hot. Fix: pc from p1 delayed by one slow stage (2.1 / 3.5 / 1.5 ns after p1 falls).
-- **Stops at a rising clock edge from a quiet state, still open.** CI's mod at ss_cold stopped on one too
+- **Stops at a rising clock edge from a quiet state (cause found later, see the next entry).** CI's mod at ss_cold stopped on one too
   (499.375 us, and sample 5 at the same edge; CI of dd7366f). Samples 4 and 6 of that CI stopped 27 and 25 ns
   after a rising edge (843.152 and 1093.15 us), where the gap ends and p1e and p1 rise. pd with en moved 3 ns at tt stopped at
   128.125 us (the edge where the reset counter first counts) and clkgen_soak alone at ss_cold (en moved 3 ns,
@@ -63,6 +63,37 @@ signoff/ashmod.toml).
   the original took to stop (stopped by hand, so 'passed 197.5 us' is read from time, not from a log); pd's
   stopped deck without the clock's RC likewise; but mod at ss_cold with its clock moved 0.1 ns stopped at
   93.125 us (a rising edge) with and without the RC. So the RC is not the cause on its own. Not fixed; the soak record lists the stops.
+- **What the clock-edge stops are: Newton iterates that run away, and a skipped breakpoint.** Found with a
+  scratch copy of the kit's PSP 103 Verilog-A, compiled with OpenVAF with `$strobe` lines added (the kit's own
+  model files untouched; the copy and its runs are not kept), and `set ngdebug` in the start-up file, which prints
+  'non-convergence, node ... is nan'. What the runs showed (schematic, scratch copies of mod cut at 400 or 520 us
+  and of the block soak's clkgen deck that stopped at 197.5 us):
+  - Every stop is a NaN. The failing attempt's solution is NaN at every node; ngspice then names the first free
+    node (clkr, vin) or the one native diode. The NaN comes from an iterate that had already run away: in a mod
+    copy stopped at 93.126 us (1.6 ns after a rising edge), the sequencer's flop nodes were at -15.8 and +13.5 V
+    one iteration and 1e31 V the next; PSP returns NaN there, and the OSDI retry starts from that NaN.
+  - Such runaway iterates are common and mostly recovered: a 400 us copy of mod at tt had 80 Newton attempts with
+    a node beyond 5 V (the largest 174 V), in clkgen's buffers, the StrongARM's pair drains (-10 V at its
+    decision) and the sequencer's flops, each at a clock edge. PSP has no voltage limiting (SPICE's own MOS
+    models limit each Newton step), so a node of 1 to 2 fF under a 0.5 to 1.6 ns step takes a Newton step of
+    gm * dVin / (C/h), several volts. The stop is the tail of that distribution.
+  - A 1 fF capacitor from every node to ground (`cshunt=1f`) cut those attempts from 80 to 25 and the largest
+    iterate from 174 V to 19 V (same copy; 0.3 fF: 63 and 78 V; 3 fF: 19 and 28 V); clkgen alone at ss_cold had
+    246 such attempts in its first minutes and 106 with it. It adds 2 % to the run time. Every node of a drawn
+    circuit carries at least that much wire, so it stands as a floor under the wire loads, in every bench.
+  - The rising-edge stops from a quiet state are a different thing: in both cases looked at (clkgen alone at
+    ss_cold, 197.5 us; mod at ss_cold, 499.375 us, the edge where CI's mod stopped on three commits) the failed
+    step ends 10 ns after the edge's start. ngspice 45 sets a PULSE source's next breakpoint by folding the time
+    into the period with floor(); where (t - td)/per comes out an ulp under an integer, the source asks for no
+    breakpoint at the end of the rise, and the first step after the edge is a tenth of the step before (100 ns in
+    a quiet half): one 10 ns step across the clock edge, the kit buffer and all the flops. Fix: a second PULSE
+    source with the clock's period and its edges 0.3 ns later on a node of its own (benches/clock_guard.inc), so
+    each edge has breakpoints from a source whose fold rounds differently. The mod copy at ss_cold with both
+    measures ran past 499.375 us to 520 us (with the floor alone it stopped at 499.375 us again, 10 ns step).
+  - Looser tolerances run faster and run away more (mod at tt with the floor, seven runs at once, the scratch
+    model): the default trtol 7 with reltol 1e-4, 0.77 s a simulated us and 25 runaway attempts in 400 us; trtol
+    20, 0.59 s/us and 174 attempts in 520 us; trtol 20 with reltol 3e-4, 0.46 s/us and 386 attempts (largest
+    1840 V). The options stay at gear, reltol 1e-4 and the default trtol.
 - **mod never ran at ss_cold in CI.** The sequencer was listed in the sign-off configuration by `netlist =`; the
   rows that hold at every corner (ones_density, bias_settle, int_settle) ask for each cell's schematic and
   stopped with 'ashmod_ctrl has no schematic' before any ss_cold run (CI run of commit c8a46c1), while the
