@@ -2,6 +2,33 @@
 
 Written by scripts/soak.py (`make soak`); the newest soak comes first.
 
+## Soak of commit cce65dc (decks)
+
+Note to the line below: only the perturbed copies ran (`--only '_moved$'`: en moved 3 ns, and the samples with
+seed 2); the decks as committed run in CI. The files: the clock-edge step guard (benches/clock_guard.inc) and the
+1 fF floor on every node (cshunt) of commit 7fba15e. The samples job ran its nine runs (nominal and 8 samples)
+at once on the eight cores it held, hence its 42 minutes; the six other runs followed it.
+
+Run by `scripts/soak.py` on 2026-12-26, one ngspice thread a run, 8 at once, step limit as each deck sets; 15 runs, 32.19 simulated ms, 0 stops, 0 runs that ended in another error. Stop rate 0.000 per simulated ms, 95 % upper bound 0.093 per ms. Wall time 79 min.
+
+| job | run | perturbation | seed | reached (ms) | result | stop site | wall (min) |
+|---|---|---|---|---|---|---|---|
+| mod_ff_hot_moved | ff_hot_shift_3n | shift 3n | - | 2.547 | whole |  | 33.9 |
+| mod_samples_moved | tt_shift_3n | shift 3n | 2 | 2.547 | whole |  | 42.1 |
+| mod_samples_moved | tt_shift_3n_sample_20001 | shift 3n | 2 | 2.547 | whole |  | 42.6 |
+| mod_samples_moved | tt_shift_3n_sample_20002 | shift 3n | 2 | 2.547 | whole |  | 41.8 |
+| mod_samples_moved | tt_shift_3n_sample_20003 | shift 3n | 2 | 2.547 | whole |  | 41.8 |
+| mod_samples_moved | tt_shift_3n_sample_20004 | shift 3n | 2 | 2.547 | whole |  | 41.8 |
+| mod_samples_moved | tt_shift_3n_sample_20005 | shift 3n | 2 | 2.547 | whole |  | 41.9 |
+| mod_samples_moved | tt_shift_3n_sample_20006 | shift 3n | 2 | 2.547 | whole |  | 42.6 |
+| mod_samples_moved | tt_shift_3n_sample_20007 | shift 3n | 2 | 2.547 | whole |  | 42.3 |
+| mod_samples_moved | tt_shift_3n_sample_20008 | shift 3n | 2 | 2.547 | whole |  | 42.2 |
+| mod_ss_cold_moved | ss_cold_shift_3n | shift 3n | - | 2.547 | whole |  | 36.4 |
+| mod_tt_moved | tt_shift_3n | shift 3n | - | 2.547 | whole |  | 34.8 |
+| pd_ff_hot_moved | ff_hot_shift_3n | shift 3n | - | 0.540 | whole |  | 7.0 |
+| pd_ss_cold_moved | ss_cold_shift_3n | shift 3n | - | 0.540 | whole |  | 7.6 |
+| pd_tt_moved | tt_shift_3n | shift 3n | - | 0.540 | whole |  | 7.2 |
+
 ## Soak of commit 92a80be (blocks)
 
 Note to the line below: six ran at once (`--jobs 6`; the line's count was fixed text then), beside the decks soak
