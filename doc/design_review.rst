@@ -86,15 +86,18 @@ Design notes and Design failures (doc/) hold the longer stories.
      - handled
    * - R11
      - one failed Newton attempt ends a run with OSDI devices; stops at the gap ramp and in StrongARM decisions
-     - R10; 5 fF on cmp's latch nodes and 3 fF on di1, di2, s and r; the step limit and the decks' options
-       from the soak (doc/soak.md); the sequencer in mod stays kit cells unless the soak says otherwise.
-     - Soak record (doc/soak.md): block soak at a 100 ns limit, 18 runs of 5 ms; decks soak: mod and pd at
-       the three corners, pd again with en moved. No stop at a slow ramp since R10; one decision stop before
-       the skew (ss_cold, 215.9 us), none after it in the cmp runs; the supply ramp stop at ss_cold fixed by
-       mod's step guard; stops on a rising clock edge's breakpoint from a quiet state remain (pd tt with en
-       moved, 128.125 us; clkgen alone at ss_cold, 197.5 us).
-     - open: the clock-edge stops are not cured (Design failures, whole circuit); CI on dd7366f: mod whole at
-       tt and ff_hot and on 5 of 8 samples, stopped at ss_cold and on samples 4, 5 and 6
+     - R10; 5 fF on cmp's latch nodes and 3 fF on di1, di2, s and r; the skewed output inverters. The causes
+       of the remaining stops, found with a scratch PSP that prints its inputs (Design failures, whole
+       circuit): Newton iterates that run away on nodes of a fF or two at the clock edges (PSP has no voltage
+       limiting), now and then to 1e31 V and NaN; and ngspice's PULSE source skipping the breakpoint at an
+       edge's end, so that one 10 ns step crossed the clock edge. Fixes: a 1 fF floor on every node (cshunt,
+       both configurations) and a second clock-synchronous PULSE source as a step guard
+       (benches/clock_guard.inc) in every clocked deck. The sequencer in mod stays kit cells.
+     - Scratch copies of mod (the scratch PSP counts runaway attempts): 80 in 400 us at tt without the floor,
+       25 with it; mod at ss_cold stopped at 499.375 us (a 10 ns step after the edge) with the floor alone and
+       ran through with the guard. Decks soak of commit cce65dc (doc/soak.md): 15 perturbed runs, 32.2 ms, no
+       stop. CI of 8c96b7d: mod whole at tt, ss_cold, ff_hot and on the samples (see R9).
+     - handled (the block soak was not rerun on these files)
    * - R12
      - CI time: a whole mod run took about 32 min
      - mod converts only (the power and start-up rows moved to pd, R13); R10 and R11 remove the step limit's
@@ -130,9 +133,9 @@ Design notes and Design failures (doc/) hold the longer stories.
    * - R17
      - the soak ran only mod; pd holds events that no soak covered
      - pd is in the soak at every corner, once as committed and once with en moved 3 ns.
-     - Soak record: 5 of 6 pd runs whole; pd at tt with en moved stopped on a rising clock edge (128.125 us).
-     - open: pd does not soak clean, so the kit-cell sequencer stays in mod (its stop is to be cured, not
-       bypassed)
+     - Soak record: 5 of 6 pd runs whole before the fixes of R11 (pd at tt with en moved stopped on a rising
+       clock edge, 128.125 us); with them, pd with en moved whole at all three corners (commit cce65dc).
+     - handled
    * - R18
      - 14 long runs on 8 cores make two waves; 12 min a run leaves CI over 30 min
      - mod aimed at <= 10 min a run with eight at once; measured and recorded where it is more.
@@ -142,9 +145,9 @@ Design notes and Design failures (doc/) hold the longer stories.
      - 24 runs of 1 ms bound the stop rate only at 0.125 a ms, on decks that CI does not run
      - The soak runs CI's own decks (mod at 3 corners and 8 samples, pd at 3 corners) at full length plus a
        perturbed copy of each (en moved 3 ns, seed 2), and prints the stop rate with its 95 % bound.
-     - Soak record (doc/soak.md): the corner decks of mod and pd whole length, and pd's copies with en moved;
-       the copies of mod with en moved and the 8 samples with seed 2 were not run in this landing (time).
-     - partly
+     - Soak record (doc/soak.md): the perturbed copies on commit cce65dc, 15 runs of full length, 32.2
+       simulated ms, no stop, 95 % bound 0.093 a ms; the decks as committed ran whole in CI of 8c96b7d.
+     - handled
    * - case 1
      - bias settling was averaged over the period that *starts* 30 us after enable, so a current still 2.9 %
        low at 30 us passed a 2 % limit on its average

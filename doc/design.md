@@ -98,10 +98,13 @@ sites found in this work, and what was done about each (Design failures has the 
   (`cshunt=1f` in both configurations), a floor under the wire loads that cut such attempts three to twelve times
   (Design failures, whole circuit, has the runs and the counts).
 
-Soak so far (doc/soak.md): the block soak on the clkgen of b17077e and the skewed cmp, 5 ms a run, three en
-placements or triangle phases at each corner, a 100 ns step limit; the decks soak of mod and pd at the corners
-(mod whole at tt and ff_hot, ones density 0.625 at both, with the kit-cell sequencer) and of pd with en moved.
-The copies of mod with en moved and the mismatch samples with a changed seed were not run in this landing.
+Soak (doc/soak.md): the block soak on the clkgen of b17077e and the skewed cmp (5 ms a run, three en placements
+or triangle phases at each corner, a 100 ns step limit; 1 stop in 18 runs, clkgen alone on a rising clock edge's
+skipped breakpoint); the decks soak of mod and pd at the corners (commit 4bb0f60) and of pd with en moved (one
+stop, the same kind). With the clock guard and the 1 fF floor (commit 7fba15e), the perturbed copies of CI's decks
+(mod at the three corners and pd at the three corners with en moved 3 ns, mod's 8 samples drawn with seed 2, and
+the nominal): 15 runs, 32.2 simulated ms, no stop (95 % bound 0.093 a ms); ones density 0.625 on all but mod at
+ss_cold (0.633). The block soak was not rerun on these files.
 
 ### Run time
 
