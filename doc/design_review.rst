@@ -41,9 +41,9 @@ Design notes and Design failures (doc/) hold the longer stories.
      - low-Vth long switches at the virtual grounds multiply the OTA offset through G*vos
      - Every switch on vg1, vg2 and the sampling capacitors' right plates is a short narrow NMOS (W 0.39-0.45
        um, L 0.13-0.15 um). The model's leakage term comes with the model.
-     - CI on dd7366f: ones density 0.625 at ff_hot (the leakage corner); samples 1, 2, 3, 7, 8: 0.625, 0.633,
-       0.625, 0.625, 0.625 (samples 4-6 stopped in ngspice).
-     - handled in the circuit; three samples and the model's term pending
+     - CI on 8c96b7d: ones density 0.625 at ff_hot (the leakage corner); samples 1 to 8: 0.625, 0.633, 0.625,
+       0.633, 0.633, 0.625, 0.625, 0.625 (the offset untrimmed).
+     - handled in the circuit; the model's term pending (model)
    * - R5
      - input transmission gate dead band at ss_cold
      - S1 is a TG of L 0.5 um devices (N W 2, P W 4).
@@ -73,7 +73,7 @@ Design notes and Design failures (doc/) hold the longer stories.
    * - R9
      - CI time
      - One mod run timed at each corner; CI's wall time in the closing note of each landing.
-     - CI on dd7366f: 2872 s (47.9 min); whole mod runs 34.8 to 36.0 min with eight at once.
+     - CI on 8c96b7d (every run whole): 4330 s (72.2 min); whole mod runs 35.2 to 38.9 min with eight at once.
      - open: see R18
    * - R10
      - the gap and lead delays ramped at about 1 V/us through sharpening inverters, where the whole circuit
@@ -82,7 +82,8 @@ Design notes and Design failures (doc/) hold the longer stories.
        12 fF (0.2 V/ns); keepers hold the chains' idle levels while en is low, so no node ramps at power-up;
        clkgen_tr prints the gap, the lead and the slowest edge of the 54 listed nodes that drive a gate.
      - clkgen_tr (clkgen of commit d1b8ff8), tt / ss_cold / ff_hot: gap 19.2 / 28.5 / 15.8 ns (limit 10-50),
-       lead 7.0 / 10.4 / 5.6 ns (3-15), slowest edge 0.218 / 0.175 / 0.228 V/ns (>= 0.1), no runt.
+       lead 7.0 / 10.4 / 5.6 ns (3-15), slowest edge 0.218 / 0.175 / 0.228 V/ns (>= 0.1), no runt. With the
+       1 fF floor (commit 7fba15e, tt only): gap 22.1 ns, lead 7.9 ns, slowest edge 0.187 V/ns.
      - handled
    * - R11
      - one failed Newton attempt ends a run with OSDI devices; stops at the gap ramp and in StrongARM decisions
@@ -101,17 +102,18 @@ Design notes and Design failures (doc/) hold the longer stories.
    * - R12
      - CI time: a whole mod run took about 32 min
      - mod converts only (the power and start-up rows moved to pd, R13); R10 and R11 remove the step limit's
-       need.
-     - decks soak (doc/soak.md): mod 32.9 min at ff_hot and 33.6 min at tt with seven runs at once; pd 6.9 to
-       7.2 min. Where the time goes: Design notes, whole circuit, run time.
-     - open: mod about three times over its 10 minutes
+       need. Three attempts at a faster mod are recorded (doc/attempts/mod_run_time.md: a longer step limit,
+       the sequencer in d_cosim, looser tolerances); the last makes the runs stop.
+     - CI on 8c96b7d: mod 35.2 to 38.9 min with eight at once (36.7 at tt, 38.9 at ss_cold, 36.2 at ff_hot); pd
+       7.1 to 7.8 min. Where the time goes: Design notes, whole circuit, run time.
+     - open: mod about 3.5 times over its 10 minutes (pending, mod_run_time)
    * - R13
      - i_pd and i_active must include the sequencer's kit cells
      - The rows i_active, i_powerdown, i_powerdown_hot, bias_settle and int_settle read pd, a short transient
        of the whole macro with the kit-cell sequencer (benches/pd.sp, commit 41b2933); mod keeps the ones
        density rows.
-     - pd at every corner (signoff sim, circuit of d1b8ff8): power-down 8.67 / 2.96 / 665.6 nA, active
-       3.92 / 3.74 / 5.12 uA, bias 0 / 0.00004 / 0.00004 %, integrators 0.05 / 0.20 / 0.09 mV (tt / ss_cold /
+     - pd at every corner (CI of 8c96b7d, with the 1 fF floor): power-down 8.68 / 2.97 / 665.6 nA, active
+       3.93 / 3.75 / 5.14 uA, bias 0 / 0.00004 / 0.00004 %, integrators 0.03 / 0.23 / 0.10 mV (tt / ss_cold /
        ff_hot); tests/test_pd_measure.py.
      - handled; the ff_hot power-down misses the stretch row (300 nA)
    * - R14
@@ -139,8 +141,8 @@ Design notes and Design failures (doc/) hold the longer stories.
    * - R18
      - 14 long runs on 8 cores make two waves; 12 min a run leaves CI over 30 min
      - mod aimed at <= 10 min a run with eight at once; measured and recorded where it is more.
-     - CI on dd7366f: mod 34.8 to 36.0 min a run with eight at once, pd 6.9 to 8.0 min, CI 47.9 min.
-     - open: not met
+     - CI on 8c96b7d: eleven whole mod runs of 35.2 to 38.9 min in two waves, pd 7.1 to 7.8 min, CI 72.2 min.
+     - open: not met (pending, mod_run_time, with three recorded attempts)
    * - R19
      - 24 runs of 1 ms bound the stop rate only at 0.125 a ms, on decks that CI does not run
      - The soak runs CI's own decks (mod at 3 corners and 8 samples, pd at 3 corners) at full length plus a

@@ -23,25 +23,24 @@ voltage follower).
 
 ## Results
 
-Figures from CI's `signoff run signoff/ashmod.toml` on commit dd7366f (2026-12-26, a clean clone with an empty
-HOME), schematic netlists with the kit's models (no layout is drawn yet, no model is built yet). "stopped" means
-ngspice ended the mod transient with 'timestep too small' before the row's window (Design failures, whole
-circuit). Rows not met or not measured stand in signoff/pending.
+Figures from CI's `signoff run signoff/ashmod.toml` on commit 8c96b7d (2026-12-26, a clean clone with an empty
+HOME), schematic netlists with the kit's models, a 1 fF floor on every node (no layout is drawn yet, no model is
+built yet). Every mod and pd run of that CI ran to its end. Rows not met or not measured stand in signoff/pending.
 
 | row | limit | figure at tt | other corners and samples | view | status |
 |---|---|---|---|---|---|
 | ones_density_tt | 0.605 to 0.645 | 0.625 (80 of 128) | - | schematic | met |
-| ones_density | 0.605 to 0.645 | 0.625 | ff_hot 0.625; ss_cold stopped at 499.375 us (a rising clock edge) | schematic | pending |
-| ones_density_mismatch | 0.605 to 0.645, 8 samples | - | samples 1, 2, 3, 7, 8: 0.625, 0.633, 0.625, 0.625, 0.625; samples 4, 5, 6 stopped at 843.2, 499.4, 1093.2 us | schematic | pending |
-| i_active | at most 10 uA | 3.92 uA (pd) | - (tt only) | schematic | met |
-| i_powerdown | at most 30 nA | 8.67 nA (pd) | - (tt only) | schematic | met |
+| ones_density | 0.605 to 0.645 | 0.625 | ss_cold 0.633, ff_hot 0.625 | schematic | met |
+| ones_density_mismatch | 0.605 to 0.645, 8 samples | - | samples 1 to 8: 0.625, 0.633, 0.625, 0.633, 0.633, 0.625, 0.625, 0.625 | schematic | met |
+| i_active | at most 10 uA | 3.93 uA (pd) | - (tt only) | schematic | met |
+| i_powerdown | at most 30 nA | 8.68 nA (pd) | - (tt only) | schematic | met |
 | i_powerdown_hot (stretch) | at most 300 nA | - | ff_hot 665.6 nA | schematic | missed (stretch, gates nothing) |
 | bias_settle | at most 2 % | 0 % | ss_cold 0.00004 %, ff_hot 0.00004 % | schematic | met |
-| int_settle | at most 5 mV | 0.05 mV | ss_cold 0.20 mV, ff_hot 0.09 mV | schematic | met |
-| pm_int1 | at least 55 deg | - | 67.4 (ff_hot) to 82.2 deg over the corners | schematic | met |
-| pm_int1_hold | at least 45 deg | - | 74.6 (ff_hot) to 80.2 deg | schematic | met |
-| pm_int2 | at least 45 deg | - | 90.6 (ff_hot) to 110.4 deg | schematic | met |
-| pm_int2_hold | at least 45 deg | - | 95.9 (ff_hot) to 122.8 deg | schematic | met |
+| int_settle | at most 5 mV | 0.03 mV | ss_cold 0.23 mV, ff_hot 0.10 mV | schematic | met |
+| pm_int1 | at least 55 deg | 70.2 deg | ss_cold 82.2, ff_hot 67.3 deg | schematic | met |
+| pm_int1_hold | at least 45 deg | 77.4 deg | ss_cold 80.1, ff_hot 74.5 deg | schematic | met |
+| pm_int2 | at least 45 deg | 97.2 deg | ss_cold 109.8, ff_hot 90.3 deg | schematic | met |
+| pm_int2_hold | at least 45 deg | 106.4 deg | ss_cold 121.6, ff_hot 95.3 deg | schematic | met |
 | noise_ota1 | at most 25 uV | 8.64 uV | - (tt only) | schematic (.noise) | met |
 | sndr | at least 70 dB | not built (model) | - | model | pending |
 | sndr_tt (stretch) | at least 78 dB | not built (model) | - | model | not measured |
@@ -53,9 +52,10 @@ circuit). Rows not met or not measured stand in signoff/pending.
 | ctrl_slack_fast | at least 0 ns | not built (ctrl_flow) | - | layout flow | pending |
 | area_int1 (stretch) | reported | not drawn yet | - | layout | not measured |
 
-The CI run's verdict: SIGNOFF OPEN (not signed off); wall time 2872 s (47.9 min, against the 30-minute aim). CI on
-a96d396 (the same circuit) gave the same rows, the same stops at the same times, in 2861 s. A
-whole mod run took 34.8 to 36.0 min with eight at once, pd 6.9 to 8.0 min.
+That CI ended SIGNOFF FAIL for one reason: signoff/pending still listed the two ones-density rows, which the run
+met; the list was corrected in the next commit (CI of that commit: the closing note of the landing). Wall time
+4330 s (72.2 min, against the 30-minute aim): a whole mod run took 35.2 to 38.9 min with eight at once (38.9 at
+ss_cold), pd 7.1 to 7.8 min, and eleven mod runs on eight cores make two waves (signoff/pending, mod_run_time).
 
 ## Use
 
@@ -66,7 +66,7 @@ Set-up on a fresh machine of this kind (the EDA tools and the IHP kit under PDK_
                      # reading of runs, the Tian fragment, gm/ID sweep, netlist writer
 
 `make signoff` runs the whole sign-off (`signoff run signoff/ashmod.toml`); `make gmid` writes the device tables;
-`make block BENCH=NAME CORNER=C` runs one block bench (benches/blocks.toml). `make soak` (outside CI, about two hours
+`make block BENCH=NAME CORNER=C` runs one block bench (benches/blocks.toml). `make soak` (outside CI, about three hours
 on eight cores) runs the block soak decks and CI's decks at full length, each once more perturbed, and adds every
 stop and the stop rate to doc/soak.md; PART=blocks or PART=decks runs one part.
 CI (`.ci/run`) installs what it uses, builds, runs `make test`, then `signoff run` on every configuration in

@@ -79,6 +79,10 @@ about 7.5 minutes each):
 | integrators' distance from vcm at the last phase end before 30 us (mV) | 0.05 | 0.20 | 0.09 | 5 (int_settle) |
 | rst after en (us) | 249.99 | 249.99 | 249.99 | edge 16 |
 
+With the 1 fF floor on every node (CI of 8c96b7d, pd run by `signoff run`): power-down 8.68 / 2.97 / 665.6 nA,
+active 3.93 / 3.75 / 5.14 uA, bias 0 / 0.00004 / 0.00004 %, integrators 0.03 / 0.23 / 0.10 mV (tt / ss_cold /
+ff_hot); 7.5 / 7.8 / 7.1 minutes a run.
+
 ### Newton failures (R10, R11) and the step guard
 
 In ngspice 45 one failed Newton attempt ends a run with the kit's OSDI devices (Known traps, ngspice). The stop
