@@ -21,7 +21,8 @@ signoff/ashmod.toml).
   bench with an ideal edge straight on clk, or with the source straight into the buffer, runs through; a very
   loose truncation test (trtol 1e3 or 1e6) passes the edges but the sequencer then loses its count (rst never
   falls at ff_hot), so the step control is doing real work there; the installed ngspice is built with
-  --enable-predictor, and the kit's PSP model has no voltage limiting. Cause: not found. Fix so far: the clock
+  --enable-predictor, and the kit's PSP model has no voltage limiting. Cause: not found then (found later: see 'What the clock-edge
+  stops are' below). Fix so far: the clock
   comes from a source with 1 ns edges and a pulse count (it stops by itself), straight into the kit buffer; en
   likewise; tmax: see the next entry.
   Later runs (scratch, one thread each, step limit 30 ns; s2 is mismatch sample 2 at tt, which stops at 198.4 us
