@@ -53,7 +53,7 @@ built yet). Every mod and pd run of that CI ran to its end. Rows not met or not 
 | area_int1 (stretch) | reported | not drawn yet | - | layout | not measured |
 
 That CI ended SIGNOFF FAIL for one reason: signoff/pending still listed the two ones-density rows, which the run
-met; the list was corrected in the next commit (CI of that commit: the closing note of the landing). Wall time
+met; the list was corrected in 04987b6, whose CI ended SIGNOFF OPEN with the same figures in 4547 s. Wall time
 4330 s (72.2 min, against the 30-minute aim): a whole mod run took 35.2 to 38.9 min with eight at once (38.9 at
 ss_cold), pd 7.1 to 7.8 min, and eleven mod runs on eight cores make two waves (signoff/pending, mod_run_time).
 
