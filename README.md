@@ -23,6 +23,7 @@ voltage follower).
 
 ## Results
 
+<!-- results: written by scripts/readme_results.py from signoff's spec/table.md; rerun it, do not edit -->
 Figures from CI's `signoff run signoff/ashmod.toml` on commit 8c96b7d (2026-12-26, a clean clone with an empty
 HOME), schematic netlists with the kit's models, a 1 fF floor on every node (no layout is drawn yet, no model is
 built yet). Every mod and pd run of that CI ran to its end. Rows not met or not measured stand in signoff/pending.
@@ -56,6 +57,7 @@ That CI ended SIGNOFF FAIL for one reason: signoff/pending still listed the two 
 met; the list was corrected in 04987b6, whose CI ended SIGNOFF OPEN with the same figures in 4547 s. Wall time
 4330 s (72.2 min, against the 30-minute aim): a whole mod run took 35.2 to 38.9 min with eight at once (38.9 at
 ss_cold), pd 7.1 to 7.8 min, and eleven mod runs on eight cores make two waves (signoff/pending, mod_run_time).
+<!-- end of results -->
 
 ## Use
 
