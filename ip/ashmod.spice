@@ -1,11 +1,3 @@
-* Ashmod top: second-order single-bit switched-capacitor delta-sigma modulator (Boser-Wooley, single-ended).
-* Wires the leaf cells; includes nothing (benches .include this file and signoff adds the cells).
-* Ports: vdd vss vin vcm vrefp vrefn ibias clk en bs valid
-*   vin          sensor input around vcm; full scale vcm +- 0.4 V
-*   vcm vrefp vrefn   common mode 0.50 V and DAC levels 0.90 / 0.10 V (host sources)
-*   ibias        1.0 uA reference current into the macro, gated by the host with en
-*   clk en       64 kHz clock; enable (low = power down)
-*   bs valid     bitstream (y registered on clk rising) and data-valid flag
 .subckt ashmod vdd vss vin vcm vrefp vrefn ibias clk en bs valid
 * sequencer (kit cells): bias on at once, reset 16 cycles, valid 16 cycles later, bs register
 xctrl  vdd vss clk en y bias_en rst rsh valid bs ashmod_ctrl

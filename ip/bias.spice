@@ -1,11 +1,3 @@
-* bias: 1 uA reference into a cascoded NMOS diode, mirrored 4:1:1 to two cascoded sinks of 0.25 uA
-* (ib1 -> ota1's local PMOS diode, ib2 -> ota2's). Wide-swing cascode: the reference flows through rppd RB
-* from the cascode gate (ibias) to the bottom gate (ng), so the bottom devices of reference and outputs sit at the
-* same drain voltage (~0.15 V): the ratio does not follow the OTA diode voltage (a lone 1u/8u sg13_lv NMOS
-* changes its current 13% from Vds 0.3 to 0.8 V, schematic op point at tt).
-* en = 0 (power down): ibias tied to vss (the bench reference finds a path, all mirror gates at vss), every
-* branch cut by a short series switch in its source, ib1/ib2 stop sinking.
-* Ports: vdd vss ibias en ib1 ib2.
 .subckt bias vdd vss ibias en ib1 ib2
 * local complement of en; short devices so the off one leaks only pA
 XMI1 enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ inverter, minimum length, no static current
@@ -13,6 +5,8 @@ XMI2 enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ inverter, minimum length
 * power-down clamp of the reference pin (R7)
 XMPD ibias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ short: off it leaks pA; on, the 1 uA drops a few mV
 * reference branch: cascode gate ibias, RB, bottom diode ng
+* Wide-swing cascode: a lone 1u/8u sg13_lv NMOS moves its current 13 % from Vds 0.3 to 0.8 V (tt op point),
+* so the bottom drains of reference and outputs are held at the same ~0.15 V
 XRB ibias ng vss rppd w=0.5u l=40u b=4 $ ~100 kohm (260 ohm/sq, ~400 sq): 1 uA x RB puts the bottom drains at ~0.16 V (tt)
 XMCD ng ibias cd vss sg13_lv_nmos w=8u l=2u ng=4 $ reference cascode, 4 units of XMC1/XMC2
 XMD cd ng sd vss sg13_lv_nmos w=4u l=5u ng=4 $ reference bottom, 4 units of 1u/5u; tt table L 5: 0.25 uA/um at gm/ID 17, Vgs 0.26

@@ -1,16 +1,3 @@
-* clkgen: two-phase non-overlapping clock with early phases, comparator clock and DAC selects; static CMOS.
-* clk high -> p1 (sample), clk low -> p2 (integrate). Each phase rises from a cross-coupled NOR pair: p2e may rise
-* only when p1 has been low for one gap delay (fb1 low), p1e only when p2 has been low for one gap delay (fb2 low).
-* Delays: chains of slow stages (long limiters of 2.6 uA into 12 fF, 0.2 V/ns edges); long devices hold their current
-* over the corners (table at |Vgs| = vdd: PMOS L 2 8.8/8.4/8.7, NMOS L 5 18/22/15 uA/um, tt/ss_cold/ff_hot).
-* Early phases: p1 = p1e OR (p1e delayed), so p1e rises with p1 and falls 3-15 ns before it.
-* Gate latches: a = en AND (NOT clk OR a) opens while clk is low (phases start within one period of en);
-* b = clk*a + en*b*(NOT clk + a) passes a while clk is high, so p2 runs only after a p1. en low clears both at once.
-* pc = NOT clk AND NOT p1d AND b, p1d = p1 delayed by one slow stage: rises about 2 ns after p1 falls, falls at the
-* next clk rise, before p1e: the comparator decides in the gap, after int2's sampling phase and apart from p1's own
-* edge, so its kickback on x2 dies out in the gap.
-* dpb = NOT(y AND p2), dn = (NOT y) AND p2. With en low: phases low, b outputs high, pc low, dpb high, dn low.
-* Ports: vdd vss clk en y p1 p1b p1e p1eb p2 p2b p2e p2eb pc dpb dn
 .subckt clkgen vdd vss clk en y p1 p1b p1e p1eb p2 p2b p2e p2eb pc dpb dn
 * --- clock complement
 XMck1 clkb clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ local clk inverter, minimum length

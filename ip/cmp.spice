@@ -1,10 +1,3 @@
-* cmp: StrongARM latch comparator with a NOR SR latch holding q/qb between decisions.
-* ck high = evaluate, ck low = precharge (latch outputs and input-pair drains to vdd; the SR latch holds).
-* Latch outputs reach a NOR SR latch through equal inverters.
-* q = 1 when inp > inm. No static current: with ck low the tail is off, with ck high after a decision every
-* path has one device off. Inputs at 0.5 V: an NMOS pair of L 0.3 um (ss_cold table: Vth 0.40 V, 6.8 uA/um at
-* Vgs 0.5 V) conducts 2.6x more than a PMOS pair of L 0.3 um at Vsg 0.58 V (2.6 uA/um), 1.08 V supply.
-* Ports: vdd vss inp inm ck q qb
 .subckt cmp vdd vss inp inm ck q qb
 * --- StrongARM ---
 XM0 tail ck vss vss sg13_lv_nmos w=0.3u l=1u            $ tail: weak on purpose, the tail node (precharged near 0.5 V) falls over ns: slow kick on the inputs

@@ -1,13 +1,3 @@
-* int1: first integrator. Non-inverting, delaying, bottom-plate switched-capacitor integrator:
-*   x1 += (Cs1/Ci1)(vin - vdac), Cs1 = 1 pF, Ci1 = 10 pF (a1 = 1/10).
-* p1 (sample): Cs1 left plate na on vin (S1), right plate nb on vcm (p1e, opens first: bottom-plate sampling).
-* p2 (integrate): na on vrefp (PMOS on dpb, active low) or vrefn (NMOS on dn); nb on vg1 (p2e).
-* Charge flow: nb's charge rises by Cs1(vin - vdac), taken from Ci1's top plate (vg1), so vof rises by
-* (Cs1/Ci1)(vin - vdac). vo is ota1's output; vof is Ci1's bottom plate; the top level joins them.
-* Reset: T-switch across Ci1: two series short NMOS on rst (vg1 - nm - vof), nm shunted to vcm by an NMOS on rsh.
-* Every device touching vg1 is a short narrow NMOS (L 0.15 um, W/L = 3): its off-conductance G at ff_hot keeps
-* G*vos*T/Cs1 small. All reset and vg1 switches are NMOS and ota1 makes its own complement of en, so no local
-* complement of rst, rsh or en is needed here.
 .subckt int1 vdd vss vin vcm vrefp vrefn p1 p1b p1e p1eb p2 p2b p2e p2eb dpb dn rst rsh ib en vo vof
 
 * --- OTA: inp is the reference side (vcm), inm the virtual ground vg1 ---

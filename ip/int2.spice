@@ -1,16 +1,3 @@
-* int2: second integrator, non-inverting, delaying, bottom-plate sampled.
-*   x2 += (Cs2/Ci2)(x1 - vcm) - (Cd2/Ci2)(vdac - vcm),  Cs2 0.25 pF, Cd2 0.05 pF, Ci2 0.5 pF (units 5:1:10)
-* p1 (sample): Cs2's left plate (na) on x1, Cd2's left plate (nb) on vcm, right plates (nr) on vcm through a short
-*   NMOS on p1e (opens first: the charge on nr is fixed before the left plates move).
-* p2 (integrate): na on vcm, nb on vrefp (PMOS, dpb low) or vrefn (NMOS, dn high), nr on vg2 through a short NMOS
-*   on p2e. Charge Cs2(x1 - vcm) + Cd2(vcm - vdac) moves onto Ci2: vo rises with x1 and falls with vdac.
-* Reset (R1): T-switch across Ci2, short NMOS on rst from vg2 to nm, nm to vof through a TG on rst/rstb, nm to vcm
-*   through a short NMOS on rsh (in operation rsh = 1 holds nm at vcm: the inner device sees no voltage).
-* Every device touching vg2 is a short narrow NMOS (L 0.15 um, W/L 3, R4): the tt table gives 1.7e-11 A/um at
-*   Vgs 0 for L 0.13 against 2.2e-10 at L 0.5 and 1.7e-8 at ff_hot (L 0.5): a long device would leak G*vos.
-* Left-plate switches meet only driven nodes (x1, vcm, vrefp, vrefn): moderate-length low-Vth devices there.
-* ota2 is instantiated by name; the top ties vo to vof (the stability bench breaks them with Tian's probe).
-* Ports: vdd vss x1 vcm vrefp vrefn p1 p1b p1e p1eb p2 p2b p2e p2eb dpb dn rst rsh ib en vo vof
 .subckt int2 vdd vss x1 vcm vrefp vrefn p1 p1b p1e p1eb p2 p2b p2e p2eb dpb dn rst rsh ib en vo vof
 * --- OTA: inp = vcm (reference), inm = vg2 (virtual ground) ---
 xota vdd vss vcm vg2 vo ib en ota2
@@ -41,6 +28,8 @@ XS2 na p2 vcm vss sg13_lv_nmos w=0.5u l=0.5u            $ Cs2 left plate to vcm 
 XS4p nb dpb vrefp vdd sg13_lv_pmos w=0.5u l=0.13u       $ vrefp (0.9 V) when dpb low: Vsg 0.9 V, short PMOS strongly on
 XS4n nb dn vrefn vss sg13_lv_nmos w=0.5u l=0.13u        $ vrefn (0.1 V) when dn high: Vgs ~1 V, short NMOS strongly on
 * --- right plates (vg side: short narrow NMOS, R4) ---
+* Off leakage at Vgs 0 (tt table): 1.7e-11 A/um at L 0.13 against 2.2e-10 at L 0.5 (1.7e-8 at ff_hot): a long
+* device on vg2 would leak G*vos each phase
 XS5 nr p1e vcm vss sg13_lv_nmos w=0.45u l=0.15u         $ bottom-plate sampling switch, Vgs 0.58 V at ss_cold (W/L 3)
 XS6 nr p2e vg2 vss sg13_lv_nmos w=0.45u l=0.15u         $ charge transfer onto vg2, W/L 3
 * --- reset T-switch (R1) ---

@@ -1,14 +1,6 @@
-* ota1: first-integrator OTA. Two-stage Miller OTA in weak inversion with voltage-buffer compensation:
-* an NMOS source follower from the output drives Cc back to the first-stage output node, which blocks the
-* feed-forward path through Cc and removes the right-half-plane zero (C. Enz, "Single-ended Differential
-* Amplifier Part 2", the two-stage OTA, "Mitigating the Effect of the RHP Zero").
-* PMOS input pair (long, large area for flicker), NMOS mirror load, NMOS common-source second stage,
-* PMOS current-source load, NMOS follower with an NMOS sink.
-* Bias: ib is a local PMOS diode (source vdd); the bias block sinks 0.25 uA out of it. Mirror ratios:
-*   tail 0.625 uA (2.5x), second stage 0.75 uA (3x), NMOS bias diode 0.125 uA (0.5x) -> follower sink 0.75 uA.
-* en = 1 runs; en = 0 cuts every branch with a short series switch and pulls each mirror gate to its off rail.
-* Device figures cite the gm/ID tables (build/gmid/<corner>.csv, |Vds| = 0.3 V): "tt L=5 id/w=2e-8: gm/id 29"
-* reads dev at that L and current density.
+* Voltage-buffer compensation after C. Enz, "Single-ended Differential Amplifier Part 2", the two-stage OTA,
+* "Mitigating the Effect of the RHP Zero". Figures such as "tt L=5 id/w=2e-8: gm/id 29" read
+* build/gmid/<corner>.csv (|Vds| = 0.3 V) at that L and current density.
 .subckt ota1 vdd vss inp inm out ib en
 
 * --- local complement of en (short minimum devices: off-leakage ~ pA) ---
