@@ -5,7 +5,7 @@ CFG   := signoff/ashmod.toml
 # one thread an ngspice run
 export OMP_NUM_THREADS := 1
 
-.PHONY: all deps gmid ctrl typical block test signoff soak clean
+.PHONY: all deps gmid ctrl typical block test signoff soak pd-samples clean
 
 all: ctrl
 
@@ -47,6 +47,54 @@ test: deps
 PART ?= all
 soak: ctrl
 	$(PY) scripts/soak.py --part $(PART)
+
+# Crossings (outside CI). Each block's shortest bench runs once at the four corners of benches/crossings.toml,
+# three at once, and a run that stops or prints no figure fails the target. BLOCKS=ota2 runs one block.
+CROSSING_CORNERS := x_ss_cold x_ff_low x_ss_bcs x_ff_wcs
+BLOCKS ?= bias ota1 int1 ota2 int2 cmp clkgen ctrl
+crossing_bench_bias   := bias_tr
+crossing_bench_ota1   := ota1_ol
+crossing_bench_int1   := stab1
+crossing_bench_ota2   := ota2_ac
+crossing_bench_int2   := stab2
+crossing_bench_cmp    := cmp_tr
+crossing_bench_clkgen := clkgen_tr
+crossing_bench_ctrl   := ctrl_pd
+CROSSING_RUNS := $(foreach b,$(BLOCKS),$(foreach c,$(CROSSING_CORNERS),crossing/$(b)/$(c)))
+
+.PHONY: crossings $(CROSSING_RUNS)
+crossings: ctrl
+	@$(MAKE) --no-print-directory -k -j 3 $(CROSSING_RUNS); rc=$$?; \
+	grep -hE "^[a-z0-9_]+ x_[a-z_]+: " $(foreach r,$(CROSSING_RUNS),build/crossings/$(r:crossing/%=%).log) 2>/dev/null; \
+	exit $$rc
+
+# one block at one crossing, its figures in build/crossings/BLOCK/CORNER.log
+$(CROSSING_RUNS): crossing/%:
+	@mkdir -p build/crossings/$(dir $*)
+	@bench=$(crossing_bench_$(word 1,$(subst /, ,$*))); corner=$(notdir $*); log=build/crossings/$*.log; rm -f $$log; \
+	[ -n "$$bench" ] || { echo "crossings: no bench for block $(word 1,$(subst /, ,$*))" >&2; exit 1; }; \
+	echo "$* $$bench started $$(date -u +%FT%TZ)"; \
+	signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$* > $$log 2>&1; rc=$$?; \
+	echo "$* $$bench ended $$(date -u +%FT%TZ), exit $$rc"; \
+	[ $$rc -eq 0 ] || { echo "crossings: $$bench at $$corner stopped (see $$log)" >&2; exit 1; }; \
+	grep -qE "^$$bench $$corner: [A-Za-z_][A-Za-z0-9_]* ?=" $$log || { echo "crossings: $$bench at $$corner printed no figure (see $$log)" >&2; exit 1; }
+
+# pd on the 8 mismatch samples at tt (outside CI; int2's reset output with ota2's offset, vint_err_mv). The
+# figures of each sample go to build/pd_samples/figures.txt; the record is kept in the design notes. A sample that
+# prints no vint_err_mv fails the target, as does a failed signoff run.
+pd-samples: ctrl
+	@set -o pipefail; \
+	signoff sim $(CFG) pd --corner tt --samples 8 -j 4 --out build/pd_samples | tee build/pd_samples.log; \
+	status=$$?; out=build/pd_samples/figures.txt; missing=0; over=0; : > $$out; \
+	for n in 1 2 3 4 5 6 7 8; do \
+	  log=build/pd_samples/spec/pd/tt_sample_$$n/run.log; \
+	  v=$$(grep -s -m1 -E '^vint_err_mv = [-+0-9.eE]+$$' $$log | awk '{print $$3}'); \
+	  if [ -z "$$v" ]; then echo "pd-samples: sample $$n printed no vint_err_mv ($$log)" >&2; missing=1; continue; fi; \
+	  echo "tt_sample_$$n vint_err_mv = $$v" | tee -a $$out; \
+	  awk -v v=$$v 'BEGIN { exit !(v > 5) }' && over=$$((over + 1)); \
+	done; \
+	echo "pd-samples: $$over of 8 samples above the 5 mV of int_settle" | tee -a $$out; \
+	[ $$missing -eq 0 ] && exit $$status; exit 1
 
 # The whole sign-off, every configuration.
 signoff: ctrl
