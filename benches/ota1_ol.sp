@@ -31,7 +31,8 @@ meas ac gbw_hz when a=0
 meas ac phu find ph when a=0
 let pm = 180 + phu
 echo "a0_db = $&a0_db"
-echo "gbw_mhz = $&gbw_hz"
+let gbw_mhz = gbw_hz/1e6
+echo "gbw_mhz = $&gbw_mhz"
 echo "pm_follower_deg = $&pm"
 * swing: DC gain with the output held at vcm - 150 mV and vcm + 150 mV
 alter @Vsh[dc] = -0.15
