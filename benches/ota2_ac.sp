@@ -1,6 +1,8 @@
 ota2 open-loop AC (scratch bench): DC loop closed by an ideal inductor, AC open; load as int2 in p2
 * Figures: gain_db, gbw_mhz, pm_ol_deg (unity-gain, CL below), i_ua (vdd at the op point, ib sink included),
-* gain at out = vcm -+ 150 mV (swing), and i_pd_na (vdd with en low and no bias sink).
+* gain at out = vcm -+ 150 mV (swing), i_pd_na (vdd with en low and no bias sink), and vos_mv.
+* vos_mv: input offset, v(out) - v(inp) at the op point (the inductor closes unity feedback at DC); signed, so the
+* mismatch samples give its spread.
 Vdd vdd 0 {vdd}
 Iib ib 0 0.25u
 Ven en 0 {vdd}
@@ -13,6 +15,8 @@ XDUT vdd 0 inp inm out ib en ota2
 op
 let i_ua = -i(vdd)*1e6
 echo "i_ua = $&i_ua"
+let vos_mv = 1000*(v(out) - v(inp))
+echo "vos_mv = $&vos_mv"
 print v(out) v(xdut.n1) v(xdut.tail) v(xdut.d1) v(ib)
 ac dec 20 1 100meg
 let g = vdb(out)
