@@ -72,7 +72,7 @@ Limits marked "row" are the locked ones. The others are the targets of the desig
 | settling to 1 mV after the 200 mV step, up / down (us) | | 0.95 / 0.99 | 0.95 / 0.92 | 0.78 / 0.77 | 1.13 / 1.15 | not run | 0.95 / 0.92 |
 | power-down current, 15-20 us after en falls (nA) | | 2.6 | 5.4 | 2.2 | 6.2 | not run | not run |
 
-ota1_ol prints its GBW in Hz under the name gbw_mhz, and the table gives it in MHz.
+ota1_ol printed its GBW in Hz under the name gbw_mhz in these runs (mended since), and the table gives it in MHz.
 
 ### int1 (stab1)
 
@@ -151,7 +151,9 @@ input pair's gm/ID, and the wcs Cc (2.2 pF for the 2.0 pF drawn) divides it furt
 makes up the difference, which is why no locked corner shows the miss. The first integrator still holds its
 rows there (stab1 70.5 deg integrating and 78.4 deg sampling, crossover 409 kHz). Slew at x_ff_wcs is 0.21 V/us
 falling, close to the 0.2 V/us target, and the 200 mV step settles to 1 mV in 1.15 us of the phase of about
-7.5 us. The case is open until ota1 is mended, and is listed in signoff/pending.
+7.5 us. Two mends were tried and not kept (Design failures, ota1): a 0.75 uA tail reached 0.51 MHz but raised
+the pair's gate current past stab1's 20 mV offset check at ff_hot, and Cc 1.7 pF reached 0.51 MHz at the cost
+of 5 deg of pm_int1 at tt and ff_hot. The case stays open, listed in signoff/pending.
 
 No block stopped at a crossing, and every locked row that the benches carry (pm_int1, pm_int1_hold, pm_int2,
 pm_int2_hold) holds at all four.

@@ -147,6 +147,15 @@ signoff/ashmod.toml).
   0.75 uA; follower W 20 L 4 (lower threshold, deeper weak inversion): 0.23-0.24 V/us at every corner.
 - **Mirror ratio 1.5x off.** The follower sink (W 12, ng 2: 6 um fingers) against its diode (W 2, ng 1) ran
   1.16 uA for 0.75 uA (narrow-width threshold shift): ota1 at 2.90 uA. Fix: equal finger widths (ng 6): 0.79 uA.
+- **ota1's GBW is 0.45 MHz with ff devices at 105 C and wcs passives (make crossings, x_ff_wcs).** The plan's
+  budget is 0.5 MHz. The wcs Cc (2.2 pF) and the lower gm/ID at 105 C take it there, while at ff_hot the bcs Cc
+  hides it. Two mends were tried on stab1 and ota1_ol (scratch runs, not kept):
+  - A tail of 0.75 uA (6 units, sink 7 units) gave 0.51 MHz, but the pair's gate current grows with its current
+    in weak inversion, and stab1's vo offset at ff_hot reached 20.9 mV against the bench's 20 mV check.
+  - Cc 1.7 pF gave 0.51 MHz and kept the offset (16.7 mV), but pm_int1 fell from 70.2 / 67.3 to 65.4 / 62.5 deg
+    (tt / ff_hot).
+  Neither was kept. What the budget is for, x1 settled within the phase, holds there: the step settles to 1 mV in
+  1.15 us of the 7.5 us phase and stab1 gives 70.5 deg. The case stands in signoff/pending.
 - **Control-block vectors lost between analyses** (bench code): every op/ac/dc makes a new plot, so `let`
   results vanish and the loop counter of a search reset. Fix: scalars in `set` variables, AC results read as
   ac1.<vector>; a comment line containing ".control" also broke a scripted edit (cut the deck short).
@@ -162,6 +171,13 @@ signoff/ashmod.toml).
 - **ota2 nulling resistor of 100 kOhm was close to 1/gm6 at ff_hot (105 kOhm).**
   - Cause: the zero moved near the right half plane at the hot corner.
   - Fix: 200 kOhm. The stab2 margins at ff_hot went from 82/82 to 91/96 deg (integrating/sampling).
+- **ota2's offset put int2's reset output 3.4 to 7.1 mV from vcm on the mismatch samples (R14).**
+  - Cause: the 0.3 x 4 um NMOS mirror (1.2 um2) alone gave 2.7 mV of the 3.5 mV sigma(vos) (ota2_ac, 30 tt
+    samples; a 150-seed scratch split).
+  - Fix: a stacked mirror of two 0.5 x 10 um devices a side and a 20 x 2 um pair: sigma(vos) 1.08 mV, pd's
+    vint_err_mv 0.49 to 1.21 mV on the 8 samples (`make pd-samples`).
+  - The larger XM6 that keeps the density matched put 60 um2 on n1, and stab2's sampling margin fell to 53.8 deg
+    at ff_hot with Cc 0.6 pF. Cc is now 0.9 pF (65.4 deg).
 - **cmp decided toward its previous decision at tt (first cut, NAND SR latch on the StrongARM outputs).**
   - Cause: a NAND input loads its node more when the other input holds the series NMOS on. The state of q/qb
     made outn lighter than outp, and a -1 mV input resolved as +1 in 1 ns.
