@@ -118,9 +118,11 @@ Design notes and Design failures (doc/) hold the longer stories.
      - handled; the ff_hot power-down misses the stretch row (300 nA)
    * - R14
      - ota2's NMOS mirror (0.3 x 4 um) puts int2's reset output 3.4-7.1 mV from vcm on the mismatch samples
-     - Not changed yet: ota2's mirror and pair are to be sized for sigma(vos) <= 1.5 mV.
-     - pd's vint_err_mv on 8 samples as a recorded make target.
-     - pending
+     - ota2's mirror is two 0.5 x 10 um NMOS in series a side, the pair 20 x 2 um, Cc 0.9 pF to keep the stab2
+       margins (commit abbe155; Design notes, ota2).
+     - ota2_ac on 30 tt samples: sigma(vos) 1.08 mV (3.48 mV before). `make pd-samples` (pd on the 8 samples at
+       tt): vint_err_mv 0.49 to 1.21 mV against 5 mV. stab2 69.8 / 65.4 deg at ff_hot (integrating / sampling).
+     - handled
    * - R15
      - `make test` failed on a fresh machine (pytest missing)
      - `make test` installs what it uses (make deps).
