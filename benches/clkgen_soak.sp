@@ -84,8 +84,8 @@ if length(time) gt 1
   let nm1 = nlast - 1
   let d1 = w1[1,$&nlast] - w1[0,$&nm1]
   let d2 = w2[1,$&nlast] - w2[0,$&nm1]
-  let n1 = mean(d1 gt 0.5)*length(d1)
-  let n2 = mean(d2 gt 0.5)*length(d2)
+  let n1 = floor(mean(d1 gt 0.5)*length(d1) + 0.5)
+  let n2 = floor(mean(d2 gt 0.5)*length(d2) + 0.5)
   echo "p1_pulses = $&n1"
   echo "p2_pulses = $&n2"
 end

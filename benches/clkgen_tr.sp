@@ -122,10 +122,11 @@ foreach nd $edge_nodes
   let wh = v($nd) gt hi
   let dl = (wl[1,$&nm1] - wl[0,$&nm2]) * tmask
   let dh = (wh[1,$&nm1] - wh[0,$&nm2]) * tmask
-  let nrl = mean(dl gt 0.5)*length(dl)
-  let nrh = mean(dh gt 0.5)*length(dh)
-  let nfl = mean(dl lt -0.5)*length(dl)
-  let nfh = mean(dh lt -0.5)*length(dh)
+  * counts rounded: mean times length came out as 2 - 2e-16, and the loop below then skipped an edge
+  let nrl = floor(mean(dl gt 0.5)*length(dl) + 0.5)
+  let nrh = floor(mean(dh gt 0.5)*length(dh) + 0.5)
+  let nfl = floor(mean(dl lt -0.5)*length(dl) + 0.5)
+  let nfh = floor(mean(dh lt -0.5)*length(dh) + 0.5)
   let dent = (nrl ne nrh) or (nfl ne nfh)
   let nrunt = nrunt + dent
   let k = 1

@@ -70,10 +70,10 @@ let n = length(time)
 let sr = v(xcmp.s) + v(xcmp.r)
 let hi = sr gt vh
 let up = hi[1,n-1] - hi[0,n-2]
-let decisions = mean(up gt 0.5)*(n - 1)
+let decisions = floor(mean(up gt 0.5)*(n - 1) + 0.5)
 let pchi = v(pc) gt vh
 let pcup = pchi[1,n-1] - pchi[0,n-2]
-let cycles = mean(pcup gt 0.5)*(n - 1)
+let cycles = floor(mean(pcup gt 0.5)*(n - 1) + 0.5)
 echo "decisions = $&decisions"
 echo "cycles = $&cycles"
 
