@@ -2,8 +2,8 @@ Ashmod review table
 ===================
 
 Every finding of the design review of the architecture ("Ashmod design review of the architecture": R1 to R9 of
-the first round, R10 to R16 of the second, R17 to R19 of the reading of the revised plan) and case 1 of the second
-reading of the plan, each with what the project does, the run or test that shows it and its status. Figures are
+the first round, R10 to R16 of the second, R17 to R19 of the reading of the revised plan), case 1 of the second
+reading of the plan, and G1 and G2 of the review of one change to the plan, the sequencer on its own supply, each with what the project does, the run or test that shows it and its status. Figures are
 schematic simulations (kit models, estimated wire loads, no layout); each names its bench, corner and run.
 Design notes and Design failures (doc/) hold the longer stories.
 
@@ -162,3 +162,19 @@ Design notes and Design failures (doc/) hold the longer stories.
        larger integrator error, which the measurement reads neither of); pd's ibias_err_pct and vint_err_mv at
        every corner.
      - fixed
+   * - G1
+     - sequencer on its own supply, isolation opened by en: rst = rst_c OR NOT en falls to 0 V for 2.1 ns at
+       ss_cold (0.85 ns at ff_hot) while vddc rises, because rst_c can only rise with vddc
+     - The isolation opens on en_iso = en AND ready_c, the sequencer's synchronised enable (clock edge 2), ready_c
+       is clamped to vss until en_c is up, and rst is NAND(rsh_c, en_iso), from an output that is low in reset
+       (ip/ashmod.spice, commit fcb8402). An intermediate cut opened by en_c still let rst fall at ss_cold.
+     - pd at tt, ss_cold and ff_hot on fcb8402: rst falls on edge 16 (249.99 us) at each; probe copies at
+       ss_cold and ff_hot: rst above 1.07 V, rsh and valid below 1 mV from en to edge 16. The soak of fcb8402
+       runs pd with en moved.
+     - fixed
+   * - G2
+     - the saving is smaller than planned: the header and the always-on cells leak tens of nA, and with a W 4
+       header the macro would sit at 285 nA against 300 nA
+     - Header W 2 (13 nA off at ff_hot); the other blocks keep their leakage (clkgen 146 nA).
+     - pd at ff_hot on fcb8402: 259.9 nA (window 1), the sequencer's share about 70 nA.
+     - handled; 13 % margin to the stretch row

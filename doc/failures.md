@@ -207,6 +207,24 @@ signoff/ashmod.toml).
 
 ## bias, clkgen, sequencer
 
+- **Power-down current 665.6 nA at ff_hot against the 300 nA stretch row (pd, CI of 8c96b7d).** pd_blocks, which
+  holds each block at pd's power-down levels on its own supply, put 475 nA of it in the sequencer's kit cells
+  (nine dfrbpq_1 at 37 nA each), 146 nA in clkgen and 44 nA in everything else. No mend of the analog blocks could
+  reach 300 nA. Fix: the sequencer on its own supply behind a PMOS header (Design notes, power-down by block).
+- **clkgen with long PMOS stopped mod (scratch run, not kept).** In power-down 15 minimum-length PMOS of clkgen are
+  off above low nodes and carry 118 nA at ff_hot (8.1 nA/um at L 0.13 against 1.1 nA/um at L 0.3). With 13 of
+  them at L 0.3 clkgen drew 63.9 nA and clkgen_tr kept its gaps, leads and edges, but mod at tt stopped at
+  272.8 us, at the first decision after the reset release, where the same deck with the old clkgen ran on. The
+  change was withdrawn, since the header alone meets the row.
+- **rst fell for 1 to 2 ns when en rose, in the first cut of the sequencer's supply (found in the review of the
+  change, with a stand-in of the sequencer's cells).** The isolation was opened by en, and rst was rst_c OR NOT en.
+  rst_c is high in reset but can only rise with vddc, which takes about 3 ns at ss_cold to pass 0.85 V, so rst
+  fell to 0 V for 2.1 ns at ss_cold and 0.85 ns at ff_hot. pd on our own top with the isolation opened by
+  en_c (en AND vddc) instead still read rst's first fall 7.6 ns after en at ss_cold. Our probe copy showed why:
+  the unpowered outputs float at about 0.2 V, vddc's rise lifts them to 0.4 V through their junctions, and the
+  flops drive them low only once vddc passes 0.9 V, after en_c has released the reset. Fix: the outputs pass the
+  isolation only once the sequencer's own synchronised enable (ready, clock edge 2) is high, ready_c is held at
+  vss until en_c is up, and rst is made from rsh_c, which is low in reset.
 - pd's vint_err 14.1 / 8.4 / 19.3 mV (tt / ss_cold / ff_hot; limit 5 mV) with the chain clkgen (pd, decks soak on
   commit 4bb0f60). A pd copy saving x1 and x2 at tt showed both within 0.5 mV of vcm through the reset, except
   just after p1e fell: the comparator, strobed by pc from p1e, kicked x2 by -14 mV through ota2's output, and
