@@ -172,7 +172,7 @@ No row applies at the crossings, but the figures break down the ff_hot power-dow
 the whole macro (665.6 nA in the CI of 8c96b7d, against the 300 nA stretch row). At ff_hot the sequencer's kit
 cells draw 476 nA with en low and the clock held (ctrl_pd) and clkgen 146 nA (clkgen_tr). ota1 (6.1 nA in the
 design notes), ota2 (4.2 nA), bias (3.1 nA) and cmp with ck low (23 nA) bring the sum to about 658 nA.
-The kit cells alone are above 300 nA. At x_ff_low (1.08 V) the same parts draw 395 and 123 nA.
+The kit cells alone are above 300 nA. At x_ff_low (1.08 V) the same parts draw 395 and 123 nA. Since these runs the macro runs the sequencer from its own supply behind a header (Design notes, power-down by block); ctrl_pd still measures the sequencer alone on a full supply.
 
 ## Not run
 
