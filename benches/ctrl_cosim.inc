@@ -8,7 +8,7 @@
 .subckt ashmod_cosim vdd vss vin vcm vrefp vrefn ibias clk en bs valid
 Aadc [clk en y] [clk_d en_d y_d] ctrl_in
 .model ctrl_in adc_bridge(in_low = 0.5 in_high = 0.7)
-Actrl [clk_d en_d y_d] [bias_en_d rst_d rsh_d valid_d bs_d ready_d] ctrl_rtl
+Actrl [clk_d en_d y_d] [bias_en_d rst_d rsh_d valid_d bs_d] ctrl_rtl
 .model ctrl_rtl d_cosim(simulation = "ivlng" sim_args = ["$ROOT/build/ctrl/ashmod_ctrl.vvp"])
 Adac [bias_en_d rst_d rsh_d valid_d bs_d] [bias_en_a rst_a rsh_a valid_a bs_a] ctrl_out
 .model ctrl_out dac_bridge(out_low = 0 out_high = {vdd} t_rise = 1n t_fall = 1n)

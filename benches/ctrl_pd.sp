@@ -9,7 +9,7 @@ Vys ys 0 0
 Xby y ys vio 0 sg13g2_buf_1
 Vens ens 0 PWL(0 0 50u 0 50.001u {vdd} 60u {vdd} 60.001u 0)
 Xben en ens vio 0 sg13g2_buf_1
-Xdut vdd 0 clk en y bias_en rst rsh valid bs ready ashmod_ctrl
+Xdut vdd 0 clk en y bias_en rst rsh valid bs ashmod_ctrl
 Xl1 l1 bias_en vio 0 sg13g2_buf_1
 Xl2 l2 rst vio 0 sg13g2_buf_1
 Xl3 l3 rsh vio 0 sg13g2_buf_1

@@ -20,7 +20,7 @@ Vens ens 0 PWL(0 0 {t0} 0 {t0 + 1n} {vdd} {toff} {vdd} {toff + 1n} 0)
 Xben en ens vio 0 sg13g2_buf_1
 Vys ys 0 PULSE(0 {vdd} {tclk0 + 0.75*T} 1n 1n {T - 1n} {2*T})
 Xby y ys vio 0 sg13g2_buf_1
-Xdut vdd 0 clk en y bias_en rst rsh valid bs ready ashmod_ctrl
+Xdut vdd 0 clk en y bias_en rst rsh valid bs ashmod_ctrl
 * next stages: kit buffers
 Xl1 l1 bias_en vio 0 sg13g2_buf_1
 Xl2 l2 rst vio 0 sg13g2_buf_1

@@ -14,7 +14,7 @@ Vens ens 0 PWL(0 0 {t1} 0 {t1 + 1n} {vdd})
 Xben en ens vio 0 sg13g2_buf_1
 Vys ys 0 PULSE(0 {vdd} {tclk0 + 0.75*T} 1n 1n {T - 1n} {2*T})
 Xby y ys vio 0 sg13g2_buf_1
-Xdut vdd 0 clk en y bias_en rst rsh valid bs ready ashmod_ctrl
+Xdut vdd 0 clk en y bias_en rst rsh valid bs ashmod_ctrl
 Xl1 l1 bias_en vio 0 sg13g2_buf_1
 Xl2 l2 rst vio 0 sg13g2_buf_1
 Xl3 l3 rsh vio 0 sg13g2_buf_1

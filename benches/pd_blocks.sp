@@ -42,7 +42,7 @@ Vp2eb p2eb 0 PWL(0 0 {tramp} {vdd})
 Vdpb dpb 0 PWL(0 0 {tramp} {vdd})
 
 * BLOCKS
-Xctrl vdd_ctrl 0 clk en y ctrl_bias_en ctrl_rst ctrl_rsh valid bs ready ashmod_ctrl
+Xctrl vdd_ctrl 0 clk en y ctrl_bias_en ctrl_rst ctrl_rsh valid bs ashmod_ctrl
 Xbias vdd_bias 0 ibias bias_en ib1 ib2 bias
 Xclk vdd_clk 0 clk bias_en y cp1 cp1b cp1e cp1eb cp2 cp2b cp2e cp2eb cpc cdpb cdn clkgen
 Xint1 vdd_int1 0 vin vcm vrefp vrefn p1 p1b p1e p1eb p2 p2b p2e p2eb dpb dn rst rsh ib1 bias_en x1 x1 int1

@@ -169,12 +169,11 @@ Design notes and Design failures (doc/) hold the longer stories.
        is clamped to vss until en_c is up, and rst is NAND(rsh_c, en_iso), from an output that is low in reset
        (ip/ashmod.spice, commit fcb8402). An intermediate cut opened by en_c still let rst fall at ss_cold.
      - pd at tt, ss_cold and ff_hot on fcb8402: rst falls on edge 16 (249.99 us) at each; probe copies at
-       ss_cold and ff_hot: rst above 1.07 V, rsh and valid below 1 mV from en to edge 16. The soak of fcb8402
-       runs pd with en moved.
-     - fixed
+       ss_cold and ff_hot: rst above 1.07 V, rsh and valid below 1 mV from en to edge 16.
+     - fixed in fcb8402; the change was withdrawn after its soak (Attempts, power-down at ff_hot)
    * - G2
      - the saving is smaller than planned: the header and the always-on cells leak tens of nA, and with a W 4
        header the macro would sit at 285 nA against 300 nA
      - Header W 2 (13 nA off at ff_hot); the other blocks keep their leakage (clkgen 146 nA).
      - pd at ff_hot on fcb8402: 259.9 nA (window 1), the sequencer's share about 70 nA.
-     - handled; 13 % margin to the stretch row
+     - handled in fcb8402; withdrawn with the change

@@ -1,29 +1,8 @@
 .subckt ashmod vdd vss vin vcm vrefp vrefn ibias clk en bs valid
-* SEQUENCER ON ITS OWN SUPPLY
-* The sequencer's kit cells leak 476 nA at ff_hot with en low (ctrl_pd), so their supply vddc is cut in power-down.
-* en_c rises once vddc has passed the AND gate's threshold and falls with en at once: it releases the flops' reset
-* and enables the analog blocks.
-xenb   enb en vdd vss sg13g2_inv_1
-XMh    vddc enb vdd vdd sg13_lv_pmos w=2u l=0.13u       $ header: 13 nA off at ff_hot (27 nA at W 4), ~6 kOhm on
-XCd    vddc vss cap_cmim w=26u l=26u                    $ 1 pF holds vddc through a clock edge's charge
-xenc   en_c en vddc vdd vss sg13g2_and2_1
-* bias_en_c and rst_c are left open: en_c enables the analog blocks, and rst is made from rsh_c below
-xctrl  vddc vss clk en_c y bias_en_c rst_c rsh_c valid_c bs_c ready_c ashmod_ctrl
-
-* ISOLATION
-* The outputs pass once ready_c (en synchronised, clock edge 2) is high, long after vddc has settled. Opened by en
-* at once, rst fell for 1 to 2 ns while vddc rose (Design failures, sequencer). Unpowered outputs float at about
-* 0.2 V, and vddc's rise lifts them further, so ready_c is held at vss until en_c is up.
-xencb  enb_c en_c vdd vss sg13g2_inv_1
-XMcl   ready_c enb_c vss vss sg13_lv_nmos w=0.3u l=0.13u $ clamp
-xeni   en_iso en ready_c vdd vss sg13g2_and2_1
-xisor  rst rsh_c en_iso vdd vss sg13g2_nand2_1
-xisoh  rsh rst vdd vss sg13g2_inv_1
-xisov  valid valid_c en_iso vdd vss sg13g2_and2_1
-xisos  bs bs_c en_iso vdd vss sg13g2_and2_1
-
+* sequencer (kit cells): bias on at once, reset 16 cycles, valid 16 cycles later, bs register
+xctrl  vdd vss clk en y bias_en rst rsh valid bs ashmod_ctrl
 * the analog core with the clock generator
-xcore  vdd vss vin vcm vrefp vrefn ibias clk y en_c rst rsh ashmod_core
+xcore  vdd vss vin vcm vrefp vrefn ibias clk y bias_en rst rsh ashmod_core
 .ends ashmod
 
 * ashmod_core: everything but the sequencer, which drives bias_en, rst and rsh and reads y.

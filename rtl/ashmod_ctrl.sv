@@ -7,8 +7,7 @@ module ashmod_ctrl (
     output logic rst,
     output logic rsh,
     output logic valid,
-    output logic bs,
-    output logic ready          // en synchronised: the macro opens the isolation of this block's outputs with it
+    output logic bs
 );
     logic       sync1, sync2;   // two-flop synchronizer of en (asynchronous assert, synchronous release)
     logic [3:0] cnt;            // edges since sync2 rose, modulo 16
@@ -47,5 +46,4 @@ module ashmod_ctrl (
     assign rsh     = rel;
     assign valid   = val_q;
     assign bs      = bs_q;
-    assign ready   = sync2;
 endmodule

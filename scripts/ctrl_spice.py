@@ -17,7 +17,7 @@ import argparse
 import re
 import sys
 
-DEFAULT_PORTS = "vdd vss clk en y bias_en rst rsh valid bs ready"
+DEFAULT_PORTS = "vdd vss clk en y bias_en rst rsh valid bs"
 POWER = {"VDD": "vdd", "VSS": "vss"}
 
 

@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 import ctrl_spice  # noqa: E402
 
 EXPECTED = [
-    ".subckt ashmod_ctrl vdd vss clk en y bias_en rst rsh valid bs ready",
+    ".subckt ashmod_ctrl vdd vss clk en y bias_en rst rsh valid bs",
     "X_10_ q_1 clk _1_ en vdd vss sg13g2_dfrbpq_1",
     "X_11_ rst q_1 vdd vss sg13g2_inv_1",
     "X_12_ bias_en en vdd vss sg13g2_buf_1",
@@ -21,7 +21,6 @@ EXPECTED = [
     "X_14_ bs clk y en vdd vss sg13g2_dfrbpq_1",
     "X_15_ rsh rst vdd vss sg13g2_inv_1",
     "X_16_ valid rsh vdd vss sg13g2_buf_1",
-    "X_17_ ready q_1 vdd vss sg13g2_buf_1",
     ".ends ashmod_ctrl",
 ]
 
@@ -76,7 +75,7 @@ def test_missing_kit_file_fails(tmp_path):
     ("assign valid = _v_;", "assign valid = rst;"),     # two ports joined by an assign
     ("module ashmod_ctrl(", "module other("),           # wrong module
     ("input y;", "input y;\n  garbage here;"),          # an unreadable statement
-    ("bs, ready)", "bs, ready, extra)"),               # a port list unlike the one asked for
+    ("valid, bs)", "valid, bs, extra)"),               # a port list unlike the one asked for
 ])
 def test_garbled_input_fails(tmp_path, garble):
     old, new = garble

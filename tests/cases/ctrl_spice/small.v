@@ -1,5 +1,5 @@
 /* A small gate netlist in the form Yosys writes: a flop, an inverter, a buffer, a tie cell, an assign alias. */
-module ashmod_ctrl(clk, y, en, bias_en, rst, rsh, valid, bs, ready);
+module ashmod_ctrl(clk, y, en, bias_en, rst, rsh, valid, bs);
   input clk;
   wire clk;
   input y;
@@ -11,7 +11,6 @@ module ashmod_ctrl(clk, y, en, bias_en, rst, rsh, valid, bs, ready);
   output rsh;
   output valid;
   output bs;
-  output ready;
   wire _1_;
   wire _v_;
   wire [1:0] q;
@@ -45,10 +44,6 @@ module ashmod_ctrl(clk, y, en, bias_en, rst, rsh, valid, bs, ready);
   sg13g2_buf_1 _16_ (
     .A(rsh),
     .X(_v_)
-  );
-  sg13g2_buf_1 _17_ (
-    .A(q[1]),
-    .X(ready)
   );
   assign valid = _v_;
 endmodule

@@ -65,12 +65,14 @@ Set-up on a fresh machine of this kind (the EDA tools and the IHP kit under PDK_
 
     make typical     # the main job: builds the sequencer and runs the whole circuit (mod) at the typical corner
     make test        # the project's tests (installs pytest first): mod's and pd's measurements, the soak's
-                     # reading of runs, the Tian fragment, gm/ID sweep, netlist writer
+                     # reading of runs, the Tian fragment, gm/ID sweep, netlist writer, results table
 
 `make signoff` runs the whole sign-off (`signoff run signoff/ashmod.toml`); `make gmid` writes the device tables;
 `make block BENCH=NAME CORNER=C` runs one block bench (benches/blocks.toml). `make soak` (outside CI, about three hours
 on eight cores) runs the block soak decks and CI's decks at full length, each once more perturbed, and adds every
-stop and the stop rate to doc/soak.md; PART=blocks or PART=decks runs one part.
+stop and the stop rate to doc/soak.md; PART=blocks or PART=decks runs one part. `make crossings` (outside CI)
+runs each block's shortest bench at the four crossings of supply, temperature and passives (doc/crossings.md);
+`make pd-samples` runs pd on the 8 mismatch samples at tt and lists int2's reset error on each.
 CI (`.ci/run`) installs what it uses, builds, runs `make test`, then `signoff run` on every configuration in
 signoff/, prints signoff/pending and fails on SIGNOFF FAIL or ERROR.
 
@@ -89,8 +91,8 @@ signoff/, prints signoff/pending and fails on SIGNOFF FAIL or ERROR.
 |---|---|
 | ip/ | one SPICE subcircuit a file: bias, ota1, int1, ota2, int2, cmp, clkgen and the top ashmod (sequencer and ashmod_core) |
 | rtl/ | the sequencer, ashmod_ctrl.sv |
-| benches/ | plain ngspice decks: mod, pd, stab1, stab2, noise1 (locked), each block's own benches and the block soak decks |
-| scripts/ | gm/ID table sweep, sequencer synthesis and its SPICE writer, the soak |
+| benches/ | plain ngspice decks: mod, pd, stab1, stab2, noise1 (locked), each block's own benches, the power-down breakdown (pd_blocks), the block soak decks; blocks.toml and crossings.toml configure them |
+| scripts/ | gm/ID table sweep, sequencer synthesis and its SPICE writer, the soak, the README's results table |
 | signoff/ | the sign-off configuration, the locked limits copy, the pending list |
 | tests/ | the project's own tests; tests/cases/ holds the inputs they write |
-| doc/ | design notes (design.md), design failures (failures.md), the review table (design_review.rst), the soak record (soak.md) |
+| doc/ | design notes (design.md), design failures (failures.md), the review table (design_review.rst), the soak record (soak.md), the crossings (crossings.md), attempts at unmet figures (attempts/) |

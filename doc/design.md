@@ -87,8 +87,7 @@ ff_hot); 7.5 / 7.8 / 7.1 minutes a run.
 
 benches/pd_blocks.sp holds every block at the pin levels of pd's window 1, each on its own supply, and averages
 each block's current from 20 to 40 us as pd does. Its sum agrees with pd's i(vdd) within 0.01 % at ff_hot and
-1.5 % at tt. With the sequencer on the macro's supply (pd_blocks at ff_hot, commit fcb8402, which still places the
-sequencer alone on a supply):
+1.5 % at tt (`make block BENCH=pd_blocks CORNER=C`, schematic, the ota2 of abbe155 and the clkgen in the tree):
 
 | block | ff_hot (nA) | tt (nA) |
 |---|---|---|
@@ -104,34 +103,24 @@ sequencer alone on a supply):
 The sequencer's nine dfrbpq_1 take 37 nA each at ff_hot. In clkgen the leak is the off PMOS of each gate whose
 output is low in power-down: a minimum-length PMOS leaks 8.1 nA/um at ff_hot against 1.1 nA/um at L 0.3, while
 an NMOS leaks least at minimum length. Longer PMOS there stopped mod once (Design failures, sequencer) and were not
-kept, since the sequencer's share is the one that decides the 300 nA of i_powerdown_hot.
+kept. Without the sequencer's share the other blocks sum to 190 nA, so the 300 nA of i_powerdown_hot needs the
+sequencer's share cut.
 
-The sequencer therefore runs from its own supply vddc (ip/ashmod.spice). This changes the plan's top level, and
-the change went through its own review before it was built (the review table, G1 and G2).
+We built the sequencer on its own supply at commit fcb8402 and withdrew it after its soak. The change went
+through its own review before it was built (the review table, G1 and G2).
 - A PMOS header (W 2, L 0.13) from vdd, gated by NOT en, with 1 pF of cap_cmim on vddc. With en low, vddc decays
   to where the header's leakage meets the cells' (4 mV at ss_cold, 11 mV at ff_hot in pd's window 1).
-- en_c = en AND vddc (an always-on kit AND2) releases the flops' reset and enables the analog blocks. It rises
-  1.9 ns (ff_hot) to 4.8 ns (ss_cold) after en and falls with en.
-- The outputs pass always-on gates opened by en_iso = en AND ready_c. ready is a new output of the sequencer
-  (sync2, en synchronised, high from clock edge 2), so the isolation opens long after vddc has settled. rst is
-  NAND(rsh_c, en_iso) and rsh its complement, valid and bs are ANDed with en_iso. bias_en_c and rst_c are left
-  open. An NMOS clamp holds ready_c at vss until en_c is up, since unpowered outputs float at about 0.2 V.
-- vddc droops at most 0.10 V (ss_cold) and 0.17 V (ff_hot) at a clock edge (pd probe copies).
+- en_c = en AND vddc (an always-on kit AND2) released the flops' reset and enabled the analog blocks, 1.9 ns
+  (ff_hot) to 4.8 ns (ss_cold) after en.
+- The outputs passed always-on gates opened by en AND ready_c, where ready was a new output of the sequencer
+  (sync2, high from clock edge 2), and an NMOS clamp held ready_c at vss until en_c was up.
 
-pd with the sequencer on its own supply (signoff sim signoff/ashmod.toml pd, commit fcb8402, schematic):
-
-| figure | tt | ss_cold | ff_hot | limit (row) |
-|---|---|---|---|---|
-| power-down current, window 1 / window 2 (nA) | 4.31 / 2.42 | 2.71 / 0.31 | 259.9 / 248.2 | 30 at tt, 300 at ff_hot (stretch) |
-| active current over 8 periods after rst falls (uA) | 3.93 | 3.75 | 5.24 | 10 at tt (i_active) |
-| bias currents at 30 us against their final values (%) | 0 | 0.00004 | 0.00004 | 2 (bias_settle) |
-| integrators' distance from vcm at the last phase end before 30 us (mV) | 0.030 | 0.228 | 0.081 | 5 (int_settle) |
-| rst after en (us) | 249.99 | 249.99 | 249.99 | edge 16 |
-
-So the sequencer's share at ff_hot falls from 475 nA to about 70 nA (pd less the other blocks of pd_blocks):
-the header and the eight always-on cells. In probe copies of pd at ss_cold and ff_hot, rst stays above 1.07 V and
-rsh and valid below 1 mV from en to edge 16, and ready_c below 0.1 V while vddc rises. Window 2 reads low at
-tt, where the 1 pF still discharges through the cells' leakage; the row takes the larger window.
+pd on that commit (signoff sim signoff/ashmod.toml pd, schematic) ran whole at the three corners with rst on edge
+16, and read 4.31 / 2.71 / 259.9 nA in power-down (tt / ss_cold / ff_hot), i_active 3.93 / 3.75 / 5.24 uA and
+vint_err 0.030 / 0.228 / 0.081 mV. The sequencer's share at ff_hot fell from 475 nA to about 70 nA. Its soak
+stopped five of nine mod runs during comparator decisions, while the same decks ran past those points with either
+the gating or the resized ota2 alone (Design failures, sequencer; Attempts, power-down at ff_hot). The macro keeps
+the sequencer on vdd, and i_powerdown_hot stays missed at 665.6 nA (signoff/pending).
 
 ### Newton failures (R10, R11) and the step guard
 
@@ -463,8 +452,7 @@ All figures are schematic (kit models, no layout), from the block benches (bench
 
 ### ashmod_ctrl (rtl/ashmod_ctrl.sv -> build/ctrl/ashmod_ctrl.spice)
 - 9 flops (sync1, sync2, cnt[3:0], rel, valid, bs), all cleared asynchronously by en low; bias_en is a buffer
-  from en. ready (sync2) is an output for the macro's isolation; in the macro the sequencer runs from its own
-  supply (Whole circuit, power-down by block), and its en pin is en_c. The 4-bit counter counts edges after sync2 (edge 2); rel is set at edge 16 (cnt 13 before the edge,
+  from en. The 4-bit counter counts edges after sync2 (edge 2); rel is set at edge 16 (cnt 13 before the edge,
   rel 0), valid at edge 32 (cnt 29 mod 16 = 13, rel 1); the counter stops with valid. rst = NOT rel, rsh = rel.
   Edge 1 is the first clk rising edge at which sync1 samples its reset released (comment in the RTL).
 - scripts/ctrl_synth.sh: Yosys (read_slang, synth, dfflibmap and abc on the typical Liberty, tie cells, a

@@ -210,12 +210,13 @@ signoff/ashmod.toml).
 - **Power-down current 665.6 nA at ff_hot against the 300 nA stretch row (pd, CI of 8c96b7d).** pd_blocks, which
   holds each block at pd's power-down levels on its own supply, put 475 nA of it in the sequencer's kit cells
   (nine dfrbpq_1 at 37 nA each), 146 nA in clkgen and 44 nA in everything else. No mend of the analog blocks could
-  reach 300 nA. Fix: the sequencer on its own supply behind a PMOS header (Design notes, power-down by block).
+  reach 300 nA. The sequencer on its own supply behind a PMOS header reached 259.9 nA but was withdrawn (next
+  entries).
 - **clkgen with long PMOS stopped mod (scratch run, not kept).** In power-down 15 minimum-length PMOS of clkgen are
   off above low nodes and carry 118 nA at ff_hot (8.1 nA/um at L 0.13 against 1.1 nA/um at L 0.3). With 13 of
   them at L 0.3 clkgen drew 63.9 nA and clkgen_tr kept its gaps, leads and edges, but mod at tt stopped at
   272.8 us, at the first decision after the reset release, where the same deck with the old clkgen ran on. The
-  change was withdrawn, since the header alone meets the row.
+  change was withdrawn.
 - **rst fell for 1 to 2 ns when en rose, in the first cut of the sequencer's supply (found in the review of the
   change, with a stand-in of the sequencer's cells).** The isolation was opened by en, and rst was rst_c OR NOT en.
   rst_c is high in reset but can only rise with vddc, which takes about 3 ns at ss_cold to pass 0.85 V, so rst
@@ -225,6 +226,13 @@ signoff/ashmod.toml).
   flops drive them low only once vddc passes 0.9 V, after en_c has released the reset. Fix: the outputs pass the
   isolation only once the sequencer's own synchronised enable (ready, clock edge 2) is high, ready_c is held at
   vss until en_c is up, and rst is made from rsh_c, which is low in reset.
+- **With the sequencer on its own supply and the resized ota2, five of nine mod runs stopped (soak of commit
+  fcb8402: mod at tt with en moved 3 ns, nominal and 8 samples with seed 2).** Every stop was 'timestep too small'
+  9.5 to 15.6 ns after a falling clock edge (225.95 to 538.45 us), in the StrongARM's regeneration (a probe copy of
+  the first: pc just high, outp and outn falling together at 0.9 V, x2 kicked 7 mV). Copies of four of the runs cut
+  just past their stops ran through with either change alone. The ungated top with the resized ota2 then ran the
+  same nine decks to the end (below). Cause not found; the gating was withdrawn, and the
+  power-down row stays missed (Attempts, power-down at ff_hot).
 - pd's vint_err 14.1 / 8.4 / 19.3 mV (tt / ss_cold / ff_hot; limit 5 mV) with the chain clkgen (pd, decks soak on
   commit 4bb0f60). A pd copy saving x1 and x2 at tt showed both within 0.5 mV of vcm through the reset, except
   just after p1e fell: the comparator, strobed by pc from p1e, kicked x2 by -14 mV through ota2's output, and
