@@ -118,11 +118,11 @@ Design notes and Design failures (doc/) hold the longer stories.
      - handled; the ff_hot power-down misses the stretch row (300 nA)
    * - R14
      - ota2's NMOS mirror (0.3 x 4 um) puts int2's reset output 3.4-7.1 mV from vcm on the mismatch samples
-     - ota2's mirror is two 0.5 x 10 um NMOS in series a side, the pair 20 x 2 um, Cc 0.9 pF to keep the stab2
-       margins (commit abbe155; Design notes, ota2).
-     - ota2_ac on 30 tt samples: sigma(vos) 1.08 mV (3.48 mV before). `make pd-samples` (pd on the 8 samples at
-       tt): vint_err_mv 0.49 to 1.21 mV against 5 mV. stab2 69.8 / 65.4 deg at ff_hot (integrating / sampling).
-     - handled
+     - Open. A stacked 10 um2 mirror with a 40 um2 pair and Cc 0.9 pF met the 1.5 mV (commit abbe155) and was
+       withdrawn after mod runs with it stopped at comparator decisions (Attempts, ota2's offset).
+     - ota2_ac on 30 tt samples: 3.48 mV now, 1.08 mV with the attempt; `make pd-samples` (pd on the 8 samples):
+       0.49 to 1.21 mV with the attempt.
+     - pending
    * - R15
      - `make test` failed on a fresh machine (pytest missing)
      - `make test` installs what it uses (make deps).

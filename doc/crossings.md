@@ -86,32 +86,28 @@ ota1_ol printed its GBW in Hz under the name gbw_mhz in these runs (mended since
 
 ### ota2 (ota2_ac)
 
-ota2 was resized for its offset (R14) after the first crossing runs, and both of its blocks were run again at the
-crossings on ota2 of commit abbe155 (`make crossings BLOCKS="ota2 int2"`). The tt and ff_hot columns are the design
-notes' figures for that ota2.
-
 | figure | limit or target | x_ss_cold | x_ff_low | x_ss_bcs | x_ff_wcs | tt | ff_hot |
 |---|---|---|---|---|---|---|---|
-| supply current with the 0.25 uA diode (uA) | 1.5 at tt | 1.250 | 1.261 | 1.250 | 1.268 | 1.262 | 1.268 |
-| DC gain at out = 0.50 V (dB) | | 85.3 | 78.7 | 85.4 | 79.3 | 83.5 | 79.3 |
-| DC gain at out = 0.35 / 0.65 V (dB) | | 83.8 / 85.6 | 75.8 / 79.2 | 83.8 / 85.6 | 76.1 / 80.4 | 81.6 / 84.4 | 76.1 / 80.4 |
-| GBW, 0.25 pF load (MHz) | 0.3 min | 0.84 | 0.52 | 0.89 | 0.46 | 0.64 | 0.53 |
-| open-loop unity-gain phase margin (deg) | | 77 | 54 | 62 | 66 | 65 | 54 |
-| offset, nominal (mV) | | 0.010 | 0.039 | 0.010 | 0.038 | 0.008 | 0.038 |
+| supply current with the 0.25 uA diode (uA) | 1.5 at tt | 1.250 | 1.260 | 1.250 | 1.268 | 1.262 | 1.268 |
+| DC gain at out = 0.50 V (dB) | | 75.3 | 66.9 | 75.3 | 67.3 | 73.1 | 67.3 |
+| DC gain at out = 0.35 / 0.65 V (dB) | | 73.8 / 75.9 | 65.9 / 67.4 | 73.8 / 75.9 | 66.1 / 68.0 | 71.5 / 74.2 | 66.1 / 68.0 |
+| GBW, 0.25 pF load (MHz) | 0.3 min | 1.55 | 0.84 | 1.56 | 0.73 | 1.07 | 0.85 |
+| open-loop unity-gain phase margin (deg) | | 115 | 88 | 101 | 98 | 100 | 88 |
 | power-down current, en low, no sink (nA) | | 0.003 | 3.8 | 0.003 | 4.2 | 0.053 | 4.2 |
 
 ### int2 (stab2)
 
 | figure | limit or target | x_ss_cold | x_ff_low | x_ss_bcs | x_ff_wcs | tt | ff_hot |
 |---|---|---|---|---|---|---|---|
-| pm_deg, integrating (deg) | 45 min (row pm_int2) | 86.7 | 70.0 | 77.8 | 76.4 | 76.8 | 69.8 |
-| pm_hold_deg, sampling (deg) | 45 min (row pm_int2_hold) | 86.3 | 65.4 | 74.1 | 74.6 | 75.2 | 65.4 |
-| loop crossover, integrating / sampling (kHz) | | 429 / 687 | 299 / 447 | 491 / 746 | 257 / 393 | 358 / 546 | 302 / 451 |
-| loop gain at low frequency, integrating (dB) | | 85.4 | 78.3 | 85.5 | 80.4 | | |
-| vo - vcm at the operating point, integrating / sampling (mV) | 20 max (bench) | 1.00 / 0.95 | 4.39 / 3.16 | 0.97 / 0.95 | 13.48 / 4.93 | 2.64 / 2.08 | 13.49 / 4.93 |
+| pm_deg, integrating (deg) | 45 min (row pm_int2) | 109.8 | 90.4 | 102.2 | 95.1 | 97.2 | 90.3 |
+| pm_hold_deg, sampling (deg) | 45 min (row pm_int2_hold) | 121.6 | 95.1 | 109.0 | 102.9 | 106.4 | 95.3 |
+| loop crossover, integrating / sampling (kHz) | | 719 / 1369 | 486 / 779 | 827 / 1411 | 412 / 676 | 585 / 981 | 490 / 786 |
+| loop gain at low frequency, integrating (dB) | | 75.4 | 66.7 | 75.4 | 68.7 | 73.3 | 68.7 |
+| vo - vcm at the operating point, integrating / sampling (mV) | 20 max (bench) | 0.41 / 0.38 | 2.46 / 1.14 | 0.40 / 0.38 | 11.95 / 2.97 | 1.37 / 0.77 | 11.95 / 2.97 |
 
-With the first ota2 (commit a44657d) the margins at the four crossings were 109.8 / 121.6, 90.4 / 95.1,
-102.2 / 109.0 and 95.1 / 102.9 deg, and GBW 1.55, 0.84, 1.56 and 0.73 MHz.
+The resized ota2 of the offset attempt (commit abbe155, withdrawn; Attempts, ota2's offset) was also run at
+the crossings (`make crossings BLOCKS="ota2 int2"`): GBW 0.84 / 0.52 / 0.89 / 0.46 MHz and stab2 86.7 / 86.3,
+70.0 / 65.4, 77.8 / 74.1 and 76.4 / 74.6 deg at x_ss_cold, x_ff_low, x_ss_bcs and x_ff_wcs.
 
 ### cmp (cmp_tr)
 

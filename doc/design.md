@@ -268,43 +268,33 @@ PMOS load, and Cc with an rppd nulling resistor.
     table).
   - Each PMOS branch has a short series switch sized in proportion to its current, so the drops are equal and the
     ratio is kept.
-- Offset (R14): the kit's mismatch library gives A_VT 3.9 mV um (NMOS) and 2.2 mV um (PMOS), with a 4 nm width
-  spread. The first mirror (0.3 x 4 um, 1.2 um2) gave sigma(vos) 3.48 mV on 30 tt samples, and int2's reset
-  output sat 3.4 to 7.1 mV from vcm on pd's 8 samples.
-  - The mirror is now two 0.5 x 10 um devices in series a side (10 um2, 250 nA/um, gm/ID 10.6 at tt). Its 1.74 mV
-    reaches the input as 0.61 mV (gm3/gm1 0.35), and the width spread adds 0.38 mV.
-  - The pair is 20 x 2 um (40 um2, 0.49 mV). We expect 0.87 mV in all. A scratch run of 150 seeds gave 0.88 mV
-    (mirror 0.69, pair 0.45).
-  - The mirror's Vgs is 0.37 V at tt, 0.43 V at ss_cold and 0.30 V at ff_hot, well off the knee.
-- Second stage: XM6 is six fingers of each mirror device in the same stack, so n1 sits at d1 and there is no
-  systematic offset. This puts 60 um2 of gate on n1.
-- Compensation: Cc = 0.9 pF (cap_cmim 24.5 x 24.5 um), Rz = rppd 0.5u x 395 um, about 200 kOhm.
-  - Rz > 1/gm6 at every corner (126, 104 and 155 kOhm at tt, ss_cold and ff_hot), so the zero stays in the left
-    half plane.
-  - At 0.6 pF the larger XM6 and the lower mirror pole left 58.9 / 53.8 deg at ff_hot (stab2, integrating /
-    sampling). 0.75 pF gave 65.3 / 60.3 deg; 0.9 pF gives 69.8 / 65.4 deg. Rz 120 and 300 kOhm were worse.
+- NMOS mirror and second stage: sg13_lv NMOS has poor gm/gds (tt table at 400 nA/um: 30 at L 2, 38 at L 5;
+  PMOS L 1 is ~580).
+  - The first cut (0.3u/2u, ~400 nA/um) left the mirror at Vds 0.16-0.18 V at ff_hot, on the knee, and gain was
+    only 61.5 dB there.
+  - The mirror is now 0.3u/4u (higher density, Vgs 0.19 V at ff_hot, 0.38 V at ss_cold).
+  - The second-stage NMOS is 6 fingers of the same device, so there is no systematic offset (0.13 mV at ff_hot).
+- Compensation: Cc = 0.6 pF (cap_cmim 20x20 um), Rz = rppd 0.5u x 395 um, ~200 kOhm.
+  - Rz > 1/gm6 at every corner (1/gm6 is 85, 72 and 105 kOhm at tt, ss_cold and ff_hot; ota2_ac op points),
+    so the zero stays in the left half plane.
+  - With 100 kOhm the ff_hot zero was close to the right half plane. 200 kOhm raised the stab2 margins from
+    85/92/82 to 98/110/91 deg (tt/ss_cold/ff_hot, integrating phase).
 - Power-down: en = 0 turns off the series PMOS switches (enb from a local inverter). The ib gate is pulled to vdd,
   and the NMOS mirror gate and the XM6 gate are pulled to vss.
 
-ota2_ac (unity feedback at DC, 0.25 pF load; `make block BENCH=ota2_ac`, ota2 of abbe155):
-
-| figure | tt | ss_cold | ff_hot |
+| figure (ota2_ac, unity feedback at DC, 0.25 pF load) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | supply current incl. the 0.25 uA diode (uA) | 1.262 | 1.250 | 1.268 |
-| DC gain, out = 0.50 V (dB) | 83.5 | 85.3 | 79.3 |
-| DC gain at out = 0.35 / 0.65 V (dB) | 81.6 / 84.4 | 83.8 / 85.6 | 76.1 / 80.4 |
-| GBW (MHz) | 0.64 | 0.84 | 0.53 |
-| open-loop unity-gain PM, 0.25 pF (deg) | 65 | 77 | 54 |
+| DC gain, out = 0.50 V (dB) | 73.1 | 75.3 | 67.3 |
+| DC gain at out = 0.35 / 0.65 V (dB) | 71.5 / 74.2 | 73.8 / 75.9 | 66.1 / 68.0 |
+| GBW (MHz) | 1.07 | 1.55 | 0.85 |
+| open-loop unity-gain PM, 0.25 pF (deg) | 100 | 115 | 88 |
 | power-down current, en = 0, no sink (nA) | 0.053 | 0.003 | 4.2 |
-| offset, nominal (mV) | 0.008 | 0.010 | 0.038 |
 
-On the 30 tt samples (`signoff sim benches/blocks.toml ota2_ac --corner tt --samples 30`) sigma(vos) is 1.08 mV,
-from -1.75 to +2.30 mV (3.48 mV, -6.81 to +7.08 mV, with the first mirror). `make pd-samples` runs pd on the 8
-mismatch samples at tt; with this ota2 (and the clkgen working copy of that hour) vint_err_mv was 0.91, 0.77,
-0.63, 0.68, 1.21, 0.94, 0.49 and 0.82 mV against the 5 mV of int_settle (nominal 0.034 mV).
-
-ota2_int2_tr at tt (ota2 of abbe155): reset 0.22 mV, x1 step alone +26.32 mV, DAC steps -14.82 (vrefp) and
-+65.16 mV (vrefn); their difference is 79.98 mV against 80 mV.
+Offset (R14): ota2's 1.2 um2 NMOS mirror gives sigma(vos) 3.48 mV on 30 tt samples (ota2_ac, which now prints
+vos_mv), and int2's reset output sits 3.4 to 7.1 mV from vcm on pd's 8 samples. A stacked mirror that met the
+1.5 mV was built and withdrawn, because mod runs with it stopped at comparator decisions (Attempts, ota2's
+offset). R14 stays open (signoff/pending).
 
 ### int2 (ip/int2.spice)
 
@@ -353,19 +343,6 @@ is always active in p2. The two DAC steps agree with the coefficients within 0.3
 - Test of the measurement: tests/test_tian.py runs the shared fragment benches/tian_pm.inc on a two-pole loop with a loaded
   output. T(0) = 90.909 (exact); PM 56.447 deg against 56.447 analytic. Tv alone would read 100.1 and Ti alone 1010.
   Removing the bias (ib sink 0) gives vo_offset 490 mV, and the pm figures are not printed.
-
-With ota2 of abbe155 (`signoff sim signoff/ashmod.toml stab2 --corner C`, schematic):
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| pm_deg, integrating phase (deg) | 76.8 | 86.7 | 69.8 |
-| pm_hold_deg, sampling phase (deg) | 75.2 | 86.3 | 65.4 |
-| crossover, integrating / sampling (kHz) | 358 / 546 | 429 / 687 | 302 / 451 |
-| vo_offset_mv, integrating / sampling | 2.64 / 2.08 | 1.00 / 0.95 | 13.49 / 4.93 |
-
-The offset rose from 1.37 mV (tt) with the first ota2 because the 40 um2 pair carries about 2 pA of gate current
-into vg2 (tt, scratch op). In a 2-sample stab2 run, mismatch moved pm_deg by less than 0.1 deg. The figures below
-are those of the first ota2 (0.3 x 4 um mirror, Cc 0.6 pF).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

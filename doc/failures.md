@@ -171,13 +171,11 @@ signoff/ashmod.toml).
 - **ota2 nulling resistor of 100 kOhm was close to 1/gm6 at ff_hot (105 kOhm).**
   - Cause: the zero moved near the right half plane at the hot corner.
   - Fix: 200 kOhm. The stab2 margins at ff_hot went from 82/82 to 91/96 deg (integrating/sampling).
-- **ota2's offset put int2's reset output 3.4 to 7.1 mV from vcm on the mismatch samples (R14).**
-  - Cause: the 0.3 x 4 um NMOS mirror (1.2 um2) alone gave 2.7 mV of the 3.5 mV sigma(vos) (ota2_ac, 30 tt
-    samples; a 150-seed scratch split).
-  - Fix: a stacked mirror of two 0.5 x 10 um devices a side and a 20 x 2 um pair: sigma(vos) 1.08 mV, pd's
-    vint_err_mv 0.49 to 1.21 mV on the 8 samples (`make pd-samples`).
-  - The larger XM6 that keeps the density matched put 60 um2 on n1, and stab2's sampling margin fell to 53.8 deg
-    at ff_hot with Cc 0.6 pF. Cc is now 0.9 pF (65.4 deg).
+- **ota2's offset puts int2's reset output 3.4 to 7.1 mV from vcm on the mismatch samples (R14).** The 0.3 x 4 um
+  NMOS mirror alone gives 2.7 mV of the 3.5 mV sigma(vos). A stacked 10 um2 mirror with a 40 um2 pair and Cc
+  0.9 pF gave 1.08 mV and 0.49 to 1.21 mV on pd's samples, but mod runs with it stopped at comparator decisions
+  (one of two finished corner runs of its soak, at ss_cold, 1319.7 us; five of nine with the sequencer on its own
+  supply). It was withdrawn; the finding stays open (Attempts, ota2's offset).
 - **cmp decided toward its previous decision at tt (first cut, NAND SR latch on the StrongARM outputs).**
   - Cause: a NAND input loads its node more when the other input holds the series NMOS on. The state of q/qb
     made outn lighter than outp, and a -1 mV input resolved as +1 in 1 ns.
@@ -230,9 +228,9 @@ signoff/ashmod.toml).
   fcb8402: mod at tt with en moved 3 ns, nominal and 8 samples with seed 2).** Every stop was 'timestep too small'
   9.5 to 15.6 ns after a falling clock edge (225.95 to 538.45 us), in the StrongARM's regeneration (a probe copy of
   the first: pc just high, outp and outn falling together at 0.9 V, x2 kicked 7 mV). Copies of four of the runs cut
-  just past their stops ran through with either change alone. The ungated top with the resized ota2 then ran the
-  same nine decks to the end (below). Cause not found; the gating was withdrawn, and the
-  power-down row stays missed (Attempts, power-down at ff_hot).
+  just past their stops ran through with either change alone. With the sequencer back on vdd, mod at ss_cold with
+  the resized ota2 still stopped in a decision (1319.7 us, soak of 580437e). Cause not found; both changes were
+  withdrawn, and the power-down row and R14 stay open (Attempts).
 - pd's vint_err 14.1 / 8.4 / 19.3 mV (tt / ss_cold / ff_hot; limit 5 mV) with the chain clkgen (pd, decks soak on
   commit 4bb0f60). A pd copy saving x1 and x2 at tt showed both within 0.5 mV of vcm through the reset, except
   just after p1e fell: the comparator, strobed by pc from p1e, kicked x2 by -14 mV through ota2's output, and
