@@ -2,6 +2,23 @@
 
 Written by scripts/soak.py (`make soak`); the newest soak comes first.
 
+## Soaks of commits fcb8402 and 580437e (decks, stopped early; notes only)
+
+These soaks were stopped by hand once their stops had shown what they needed to, so scripts/soak.py wrote no
+record line for them; the figures below come from the run folders. Both ran the perturbed copies (en moved 3 ns;
+the samples with seed 2).
+- fcb8402 (the sequencer on its own supply and the resized ota2 of abbe155): the samples job, nine mod runs at tt,
+  five stopped in StrongARM decisions at 225.95, 335.32, 429.08, 522.82 and 538.45 us (9.5 to 15.6 ns after a
+  falling clock edge); the other four were stopped by hand.
+- 580437e (the sequencer back on vdd, the resized ota2): pd at tt, ss_cold and ff_hot whole (8.68, 2.97 and
+  665.5 nA in power-down); mod at ss_cold stopped at 1319.7 us, 12.5 ns after a falling clock edge; mod at
+  ff_hot stopped by hand. The samples job ran beside it as `signoff sim signoff/ashmod.toml mod --corner tt
+  --samples 8 --seed 2 --at shift=3n` (the soak's own arguments): eight of nine whole, each at 0.625, and sample 6
+  stopped at 2460.33 us, 12.6 ns after a falling clock edge.
+
+Both changes were withdrawn (Attempts). The circuit of 25f4f10 is that of cce65dc below: the netlists differ in
+comments only (the cells' headers), and the decks mod and pd are unchanged.
+
 ## Soak of commit cce65dc (decks)
 
 Note to the line below: only the perturbed copies ran (`--only '_moved$'`: en moved 3 ns, and the samples with

@@ -16,7 +16,8 @@ vint_err_mv 0.91, 0.77, 0.63, 0.68, 1.21, 0.94, 0.49, 0.82 mV; stab2 76.8 / 75.2
 Why it was withdrawn: the whole circuit stopped more often. In the soak with the sequencer on its own supply,
 five of nine mod runs stopped in a StrongARM decision; with the sequencer back on vdd, mod at ss_cold with en
 moved 3 ns stopped at 1319.7 us, 12.5 ns after a falling clock edge, again in a decision (soak of 580437e,
-doc/soak.md). The design before it had run 26 whole mod runs (CI of 8c96b7d and the soak of cce65dc) with no
+doc/soak.md), and of the nine samples-job runs beside that soak (tt, seed 2, en moved) sample 6 stopped at
+2460.33 us, 12.6 ns after a falling clock edge; the other eight ran whole at 0.625. The design before it had run 26 whole mod runs (CI of 8c96b7d and the soak of cce65dc) with no
 stop. At a decision the comparator kicks x2, and this ota2's output is softer (1/gm6 126 kOhm against 85 kOhm at
 tt, GBW 0.64 against 1.07 MHz): a probe copy of one stop shows x2 moved 7 mV during the regeneration. The link
 between that and the Newton failure was not shown.
