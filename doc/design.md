@@ -118,9 +118,10 @@ through its own review before it was built (the review table, G1 and G2).
 pd on that commit (signoff sim signoff/ashmod.toml pd, schematic) ran whole at the three corners with rst on edge
 16, and read 4.31 / 2.71 / 259.9 nA in power-down (tt / ss_cold / ff_hot), i_active 3.93 / 3.75 / 5.24 uA and
 vint_err 0.030 / 0.228 / 0.081 mV. The sequencer's share at ff_hot fell from 475 nA to about 70 nA. Its soak
-stopped five of nine mod runs during comparator decisions, while the same decks ran past those points with either
-the gating or the resized ota2 alone (Design failures, sequencer; Attempts, power-down at ff_hot). The macro keeps
-the sequencer on vdd, and i_powerdown_hot stays missed at 665.6 nA (signoff/pending).
+stopped five of nine mod runs during comparator decisions. The same decks ran past those points with either the
+gating or the resized ota2 alone, but the resized ota2 alone then stopped two of eleven whole runs in decisions
+too (Design failures, sequencer; Attempts). Both changes were withdrawn: the macro keeps the sequencer on vdd and
+the first ota2, and i_powerdown_hot stays missed at 665.6 nA (signoff/pending).
 
 ### Newton failures (R10, R11) and the step guard
 
