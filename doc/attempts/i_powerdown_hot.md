@@ -30,3 +30,6 @@ en moved 3 ns, nominal and 8 samples with seed 2, together with the resized ota2
 stopped with 'timestep too small' during a StrongARM decision, 9.5 to 15.6 ns after a falling clock edge
 (225.95, 335.32, 429.08, 522.82 and 538.45 us). Copies of four of those runs cut just past their stops ran
 through with either change alone (the ungated top with the new ota2, or the gated top with the old ota2).
+The resized ota2 alone later stopped two of eleven whole mod runs in decisions as well (Attempts, ota2's
+offset), so the decision stops are not the header's alone. The header with the first ota2 was not run whole in
+mod; it is the next attempt, and it needs a soak of its own.
