@@ -87,7 +87,7 @@ ff_hot); 7.5 / 7.8 / 7.1 minutes a run.
 
 benches/pd_blocks.sp holds every block at the pin levels of pd's window 1, each on its own supply, and averages
 each block's current from 20 to 40 us as pd does. Its sum agrees with pd's i(vdd) within 0.01 % at ff_hot and
-1.5 % at tt (`make block BENCH=pd_blocks CORNER=C`, schematic, the ota2 of abbe155 and the clkgen in the tree):
+1.5 % at tt (`make block BENCH=pd_blocks CORNER=C`, schematic, with the withdrawn ota2 of abbe155):
 
 | block | ff_hot (nA) | tt (nA) |
 |---|---|---|
