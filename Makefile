@@ -82,9 +82,10 @@ $(CROSSING_RUNS): crossing/%:
 # pd on the 8 mismatch samples at tt (outside CI; int2's reset output with ota2's offset, vint_err_mv). The
 # figures of each sample go to build/pd_samples/figures.txt; the record is kept in the design notes. A sample that
 # prints no vint_err_mv fails the target, as does a failed signoff run.
+PD_JOBS ?= 4
 pd-samples: ctrl
 	@set -o pipefail; \
-	signoff sim $(CFG) pd --corner tt --samples 8 -j 4 --out build/pd_samples | tee build/pd_samples.log; \
+	signoff sim $(CFG) pd --corner tt --samples 8 -j $(PD_JOBS) --out build/pd_samples | tee build/pd_samples.log; \
 	status=$$?; out=build/pd_samples/figures.txt; missing=0; over=0; : > $$out; \
 	for n in 1 2 3 4 5 6 7 8; do \
 	  log=build/pd_samples/spec/pd/tt_sample_$$n/run.log; \

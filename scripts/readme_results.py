@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -60,7 +61,7 @@ def section(rows, run):
         spread = "-"
         if row["Least"] and row["Greatest"]:
             spread = f"{row['Least']} to {with_unit(row['Greatest'], unit)}"
-        limit = with_unit(row["Limit"], unit)
+        limit = with_unit(row["Limit"], unit) if re.search(r"\d", row["Limit"]) else row["Limit"]
         out.append(f"| {row['Row']} | {limit} | {with_unit(row['Worst'], unit)} | {row['Where'] or '-'} | "
                    f"{spread} | {row['Status']} |")
     out += ["", END]

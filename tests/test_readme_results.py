@@ -59,3 +59,12 @@ def test_readme_without_markers_fails(tmp_path):
 def test_empty_run_name_fails(tmp_path):
     rc, _ = run(tmp_path, CASES / "table.md", run_name="  ")
     assert rc == 1
+
+
+def test_limit_without_a_number_takes_no_unit(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text((CASES / "table.md").read_text()
+                     + "| Area of the drawn block | no limit | 812 | um2 | tt | 812 | 812 | reported |\n")
+    rc, text = run(tmp_path, table)
+    assert rc == 0
+    assert "| Area of the drawn block | no limit | 812 um2 | tt | 812 to 812 um2 | reported |" in text

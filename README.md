@@ -24,40 +24,41 @@ voltage follower).
 ## Results
 
 <!-- results: written by scripts/readme_results.py from signoff's spec/table.md; rerun it, do not edit -->
-Figures from CI's `signoff run signoff/ashmod.toml` on commit 8c96b7d (2026-12-26, a clean clone with an empty
-HOME), schematic netlists with the kit's models, a 1 fF floor on every node (no layout is drawn yet, no model is
-built yet). Every mod and pd run of that CI ran to its end. Rows not met or not measured stand in signoff/pending.
 
-| row | limit | figure at tt | other corners and samples | view | status |
+Written by scripts/readme_results.py from spec/table.md of `signoff run signoff/ashmod.toml` in CI of commit 25f4f10 (2026-12-26, a clean clone with an empty HOME; schematic netlists with the kit's models and a 1 fF floor on every node; SIGNOFF OPEN, wall time 4067 s).
+Worst is the least favourable figure over every corner and sample the row names, at the corner in Where.
+
+| row | limit | worst | where | least to greatest | status |
 |---|---|---|---|---|---|
-| ones_density_tt | 0.605 to 0.645 | 0.625 (80 of 128) | - | schematic | met |
-| ones_density | 0.605 to 0.645 | 0.625 | ss_cold 0.633, ff_hot 0.625 | schematic | met |
-| ones_density_mismatch | 0.605 to 0.645, 8 samples | - | samples 1 to 8: 0.625, 0.633, 0.625, 0.633, 0.633, 0.625, 0.625, 0.625 | schematic | met |
-| i_active | at most 10 uA | 3.93 uA (pd) | - (tt only) | schematic | met |
-| i_powerdown | at most 30 nA | 8.68 nA (pd) | - (tt only) | schematic | met |
-| i_powerdown_hot (stretch) | at most 300 nA | - | ff_hot 665.6 nA | schematic | missed (stretch, gates nothing) |
-| bias_settle | at most 2 % | 0 % | ss_cold 0.00004 %, ff_hot 0.00004 % | schematic | met |
-| int_settle | at most 5 mV | 0.03 mV | ss_cold 0.23 mV, ff_hot 0.10 mV | schematic | met |
-| pm_int1 | at least 55 deg | 70.2 deg | ss_cold 82.2, ff_hot 67.3 deg | schematic | met |
-| pm_int1_hold | at least 45 deg | 77.4 deg | ss_cold 80.1, ff_hot 74.5 deg | schematic | met |
-| pm_int2 | at least 45 deg | 97.2 deg | ss_cold 109.8, ff_hot 90.3 deg | schematic | met |
-| pm_int2_hold | at least 45 deg | 106.4 deg | ss_cold 121.6, ff_hot 95.3 deg | schematic | met |
-| noise_ota1 | at most 25 uV | 8.64 uV | - (tt only) | schematic (.noise) | met |
-| sndr | at least 70 dB | not built (model) | - | model | pending |
-| sndr_tt (stretch) | at least 78 dB | not built (model) | - | model | not measured |
-| model_agreement | at most 0.016 | not built (agree) | - | model | pending |
-| ctrl_bench | 0 failures | not built (ctrl_tb) | - | logic | pending |
-| ctrl_reset | 0 unknown outputs | not built (ctrl_tb) | - | logic | pending |
-| ctrl_routed | 0 violations | not built (ctrl_flow) | - | layout flow | pending |
-| ctrl_slack_slow | at least 0 ns | not built (ctrl_flow) | - | layout flow | pending |
-| ctrl_slack_fast | at least 0 ns | not built (ctrl_flow) | - | layout flow | pending |
-| area_int1 (stretch) | reported | not drawn yet | - | layout | not measured |
+| Ones density over the 128 bits after data valid, DC input vcm + 100 mV, typical (transistors) | at least 0.605, at most 0.645 | 0.625 | tt | 0.625 to 0.625 | met on the schematic |
+| Ones density over the 128 bits after data valid, DC input vcm + 100 mV, every corner (transistors) | at least 0.605, at most 0.645 | 0.63281 | ss_cold | 0.625 to 0.63281 | met on the schematic |
+| Ones density as above with untrimmed offset: fixed-seed mismatch, typical (transistors) | at least 0.605, at most 0.645 | 0.63281 | tt sample 2 | 0.625 to 0.63281 | met on the schematic |
+| Active supply current (transistors) | at most 10 uA | 3.926 uA | tt | 3.926 to 3.926 uA | met on the schematic |
+| Power-down supply current, clock held (transistors) | at most 30 nA | 8.6838 nA | tt | 8.6838 to 8.6838 nA | met on the schematic |
+| Power-down supply current at 105 C, fast corner (transistors, stretch) | at most 300 nA | 665.59 nA | ff_hot | 665.59 to 665.59 nA | missed on the schematic (stretch) |
+| Worst bias current's distance from its final value, 30 us after enable (transistors) | at most 2 % | 3.9845e-05 % | ss_cold | 0 to 3.9845e-05 % | met on the schematic |
+| Worst integrator output's distance from vcm, 30 us after enable (transistors) | at most 5 mV | 0.228 mV | ss_cold | 0.0301 to 0.228 mV | met on the schematic |
+| First-integrator loop phase margin, integrating phase (extracted layout once drawn) | at least 55 deg | 67.293 deg | ff_hot | 67.293 to 82.178 deg | met on the schematic |
+| First-integrator loop phase margin, sampling phase (stability) | at least 45 deg | 74.515 deg | ff_hot | 74.515 to 80.088 deg | met on the schematic |
+| Second-integrator loop phase margin, integrating phase (stability) | at least 45 deg | 90.333 deg | ff_hot | 90.333 to 109.8 deg | met on the schematic |
+| Second-integrator loop phase margin, sampling phase (stability) | at least 45 deg | 95.272 deg | ff_hot | 95.272 to 121.58 deg | met on the schematic |
+| First-OTA input-referred noise, 1 to 250 Hz (schematic .noise estimate) | at most 25 uV | 8.6396 uV | tt | 8.6396 to 8.6396 uV | met on the schematic |
+| SNDR at -6 dBFS in 250 Hz (model, parameters from this corner's block simulations) | at least 70 dB | - | - | - | not measured |
+| SNDR at -6 dBFS in 250 Hz, typical (model, stretch) | at least 78 dB | - | - | - | not measured (stretch) |
+| Model's ones density against the transistors' on the DC input | at most 0.016 | - | - | - | not measured |
+| Sequencer self-checking bench: failed checks | at most 0 | - | - | - | not measured |
+| Sequencer reset test in Icarus: outputs unknown after reset | at most 0 | - | - | - | not measured |
+| Sequencer through the stock OpenROAD flow: routing, DRC and antenna violations | at most 0 | - | - | - | not measured |
+| Sequencer worst setup and hold slack, slow corner, 5% derate | at least 0 ns | - | - | - | not measured |
+| Sequencer worst setup and hold slack, fast corner, 5% derate | at least 0 ns | - | - | - | not measured |
+| Area of the drawn first integrator (reported) | no limit | - | - | - | not measured (stretch) |
 
-That CI ended SIGNOFF FAIL for one reason: signoff/pending still listed the two ones-density rows, which the run
-met; the list was corrected in 04987b6, whose CI ended SIGNOFF OPEN with the same figures in 4547 s. Wall time
-4330 s (72.2 min, against the 30-minute aim): a whole mod run took 35.2 to 38.9 min with eight at once (38.9 at
-ss_cold), pd 7.1 to 7.8 min, and eleven mod runs on eight cores make two waves (signoff/pending, mod_run_time).
 <!-- end of results -->
+
+In that CI every mod and pd run ran to its end. The ones density was 0.625 at tt and ff_hot and 0.633 at ss_cold,
+and 0.625, 0.633, 0.625, 0.633, 0.633, 0.625, 0.625 and 0.625 on samples 1 to 8. The wall time was 4067 s
+(67.8 min, against the 30-minute aim): eleven whole mod runs (32 to 35 min each, pd 7 min) on eight cores make two waves
+(signoff/pending, mod_run_time). Rows not met or not measured, and parts not built yet, stand in signoff/pending.
 
 ## Use
 

@@ -6,6 +6,29 @@ benches (stab1, stab2, noise1, mod; signoff/ashmod.toml) at the corner named; `m
 `signoff sim signoff/ashmod.toml NAME --corner C` runs one again. The blocks were designed in three scratch
 configurations that listed the same cells and benches; their run folders were not kept.
 
+## Margins at the locked rows
+
+From CI of commit 25f4f10 (`signoff run signoff/ashmod.toml` on a clean clone, schematic, kit models, 1 fF floor
+on every node). The margin is the distance from the worst figure to the limit.
+
+| row | limit | tt | ss_cold | ff_hot | worst | margin |
+|---|---|---|---|---|---|---|
+| ones_density (and _tt) | 0.605 to 0.645 | 0.625 | 0.633 | 0.625 | 0.633 (ss_cold) | 0.012 (1.5 counts of 128) |
+| ones_density_mismatch, 8 samples at tt | 0.605 to 0.645 | 0.625 to 0.633 | | | 0.633 (samples 2, 4, 5) | 0.012 |
+| i_active (uA) | at most 10 | 3.93 | | | 3.93 | 6.07 uA |
+| i_powerdown (nA) | at most 30 | 8.68 | | | 8.68 | 21.3 nA |
+| i_powerdown_hot, stretch (nA) | at most 300 | | | 665.6 | 665.6 | missed by 365.6 nA |
+| bias_settle (%) | at most 2 | 0 | 0.00004 | 0.00004 | 0.00004 | 2 % |
+| int_settle (mV) | at most 5 | 0.030 | 0.228 | 0.102 | 0.228 | 4.77 mV (corners only; 3.4 to 7.1 mV with ota2's offset on the samples, R14) |
+| pm_int1 (deg) | at least 55 | 70.2 | 82.2 | 67.3 | 67.3 | 12.3 deg |
+| pm_int1_hold (deg) | at least 45 | 77.4 | 80.1 | 74.5 | 74.5 | 29.5 deg |
+| pm_int2 (deg) | at least 45 | 97.2 | 109.8 | 90.3 | 90.3 | 45.3 deg |
+| pm_int2_hold (deg) | at least 45 | 106.4 | 121.6 | 95.3 | 95.3 | 50.3 deg |
+| noise_ota1 (uV) | at most 25 | 8.64 | | | 8.64 | 16.4 uV |
+
+The crossings (doc/crossings.md) leave pm_int1 at 67.5 deg (x_ff_low) and pm_int2 at 90.4 deg (x_ff_low), inside
+the margins above.
+
 ## Device tables
 
 `make gmid` (scripts/gmid.py) sweeps sg13_lv_nmos and sg13_lv_pmos from the kit at tt (27 C), ss_cold (-40 C)
