@@ -121,7 +121,7 @@ Design notes and Design failures (doc/) hold the longer stories.
      - Open. A stacked 10 um2 mirror with a 40 um2 pair and Cc 0.9 pF met the 1.5 mV (commit abbe155) and was
        withdrawn after mod runs with it stopped at comparator decisions (Attempts, ota2's offset).
      - ota2_ac on 30 tt samples: 3.48 mV now, 1.08 mV with the attempt; `make pd-samples` (pd on the 8 samples):
-       0.49 to 1.21 mV with the attempt.
+       0.54 to 5.50 mV now (one sample above 5 mV), 0.49 to 1.21 mV with the attempt.
      - pending
    * - R15
      - `make test` failed on a fresh machine (pytest missing)

@@ -316,7 +316,9 @@ PMOS load, and Cc with an rppd nulling resistor.
 | power-down current, en = 0, no sink (nA) | 0.053 | 0.003 | 4.2 |
 
 Offset (R14): ota2's 1.2 um2 NMOS mirror gives sigma(vos) 3.48 mV on 30 tt samples (ota2_ac, which now prints
-vos_mv), and int2's reset output sits 3.4 to 7.1 mV from vcm on pd's 8 samples. A stacked mirror that met the
+vos_mv). `make pd-samples` (pd on the 8 mismatch samples at tt, commit 60de3ad's circuit, which is that of
+25f4f10) reads int2's reset error as 0.89, 2.83, 1.21, 0.79, 5.50, 0.54, 1.21 and 3.14 mV: sample 5 is above the 5 mV of int_settle, which is judged at the
+corners only (0.03 mV nominal). A stacked mirror that met the
 1.5 mV was built and withdrawn, because mod runs with it stopped at comparator decisions (Attempts, ota2's
 offset). R14 stays open (signoff/pending).
 

@@ -1,8 +1,8 @@
 # Attempts: ota2's offset (review R14, sigma(vos) at most 1.5 mV)
 
 Best figure kept in the design: sigma(vos) 3.48 mV on 30 tt samples (ota2_ac, the 0.3 x 4 um NMOS mirror), and
-int2's reset output 3.4 to 7.1 mV from vcm on pd's 8 samples against the 5 mV of int_settle, which is judged at
-the corners only. The kit's mismatch library gives A_VT 3.9 mV um (NMOS) and 2.2 mV um (PMOS) and a 4 nm width
+int2's reset error on pd's 8 samples 0.89, 2.83, 1.21, 0.79, 5.50, 0.54, 1.21 and 3.14 mV (`make pd-samples` on the circuit of 25f4f10), one of them above
+the 5 mV of int_settle, which is judged at the corners only. The kit's mismatch library gives A_VT 3.9 mV um (NMOS) and 2.2 mV um (PMOS) and a 4 nm width
 spread; a 150-seed scratch split put 2.7 mV of the sigma in the mirror and 0.9 mV in the pair.
 
 ## 1. A stacked 10 um2 mirror, a 40 um2 pair and Cc 0.9 pF (commit abbe155)
