@@ -19,7 +19,7 @@ on every node). The margin is the distance from the worst figure to the limit.
 | i_powerdown (nA) | at most 30 | 8.68 | | | 8.68 | 21.3 nA |
 | i_powerdown_hot, stretch (nA) | at most 300 | | | 665.6 | 665.6 | missed by 365.6 nA |
 | bias_settle (%) | at most 2 | 0 | 0.00004 | 0.00004 | 0.00004 | 2 % |
-| int_settle (mV) | at most 5 | 0.030 | 0.228 | 0.102 | 0.228 | 4.77 mV (corners only; 3.4 to 7.1 mV with ota2's offset on the samples, R14) |
+| int_settle (mV) | at most 5 | 0.030 | 0.228 | 0.102 | 0.228 | 4.77 mV (corners only; 0.54 to 5.50 mV on the 8 samples with ota2's offset, R14) |
 | pm_int1 (deg) | at least 55 | 70.2 | 82.2 | 67.3 | 67.3 | 12.3 deg |
 | pm_int1_hold (deg) | at least 45 | 77.4 | 80.1 | 74.5 | 74.5 | 29.5 deg |
 | pm_int2 (deg) | at least 45 | 97.2 | 109.8 | 90.3 | 90.3 | 45.3 deg |

@@ -171,7 +171,7 @@ signoff/ashmod.toml).
 - **ota2 nulling resistor of 100 kOhm was close to 1/gm6 at ff_hot (105 kOhm).**
   - Cause: the zero moved near the right half plane at the hot corner.
   - Fix: 200 kOhm. The stab2 margins at ff_hot went from 82/82 to 91/96 deg (integrating/sampling).
-- **ota2's offset puts int2's reset output 3.4 to 7.1 mV from vcm on the mismatch samples (R14).** The 0.3 x 4 um
+- **ota2's offset put int2's reset output 3.4 to 7.1 mV from vcm on the mismatch samples (R14; 0.54 to 5.50 mV on the circuit of 25f4f10, make pd-samples).** The 0.3 x 4 um
   NMOS mirror alone gives 2.7 mV of the 3.5 mV sigma(vos). A stacked 10 um2 mirror with a 40 um2 pair and Cc
   0.9 pF gave 1.08 mV and 0.49 to 1.21 mV on pd's samples, but mod runs with it stopped at comparator decisions
   (one of two finished corner runs of its soak, at ss_cold, 1319.7 us; five of nine with the sequencer on its own
