@@ -83,18 +83,19 @@ $(CROSSING_RUNS): crossing/%:
 # figures of each sample go to build/pd_samples/figures.txt; the record is kept in the design notes. A sample that
 # prints no vint_err_mv fails the target, as does a failed signoff run.
 PD_JOBS ?= 4
+PD_SAMPLES := 8
 pd-samples: ctrl
 	@set -o pipefail; \
-	signoff sim $(CFG) pd --corner tt --samples 8 -j $(PD_JOBS) --out build/pd_samples | tee build/pd_samples.log; \
+	signoff sim $(CFG) pd --corner tt --samples $(PD_SAMPLES) -j $(PD_JOBS) --out build/pd_samples | tee build/pd_samples.log; \
 	status=$$?; out=build/pd_samples/figures.txt; missing=0; over=0; : > $$out; \
-	for n in 1 2 3 4 5 6 7 8; do \
+	for n in $$(seq $(PD_SAMPLES)); do \
 	  log=build/pd_samples/spec/pd/tt_sample_$$n/run.log; \
 	  v=$$(grep -s -m1 -E '^vint_err_mv = [-+0-9.eE]+$$' $$log | awk '{print $$3}'); \
 	  if [ -z "$$v" ]; then echo "pd-samples: sample $$n printed no vint_err_mv ($$log)" >&2; missing=1; continue; fi; \
 	  echo "tt_sample_$$n vint_err_mv = $$v" | tee -a $$out; \
 	  awk -v v=$$v 'BEGIN { exit !(v > 5) }' && over=$$((over + 1)); \
 	done; \
-	echo "pd-samples: $$over of 8 samples above the 5 mV of int_settle" | tee -a $$out; \
+	echo "pd-samples: $$over of $(PD_SAMPLES) samples above the 5 mV of int_settle" | tee -a $$out; \
 	[ $$missing -eq 0 ] && exit $$status; exit 1
 
 # The whole sign-off, every configuration.
