@@ -160,6 +160,9 @@ signoff/ashmod.toml).
   results vanish and the loop counter of a search reset. Fix: scalars in `set` variables, AC results read as
   ac1.<vector>; a comment line containing ".control" also broke a scripted edit (cut the deck short).
 
+- **ota1_ol printed its GBW in Hz under the name gbw_mhz** (bench code; the crossing runs read it). Fix: the figure
+  is divided by 1e6 before it is printed.
+
 ## ota2, int2, cmp, stab2
 
 - **ota2 gain at ff_hot was low: 61.5 dB, 60.6 dB at out = 0.35 V (ota2_ac, schematic).**
