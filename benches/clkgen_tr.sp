@@ -1,4 +1,4 @@
-clkgen_tr: clock generator transient - gaps, early-phase leads, pc timing, start and stop with en, supply current
+clkgen_tr: clock generator transient - gaps, early-phase leads, pc timing, start and stop with en, supply current, time points a period
 .param T = 15.625u
 .param tclk0 = 10u
 * en rises 10 ns after a rising clk edge (the gate latch closed for the whole high half: the latest start)
@@ -42,9 +42,8 @@ Cl11 dn 0 30f
 set edge_nodes = ( xdut.clkb xdut.abar xdut.a xdut.bbar xdut.b xdut.g1b xdut.g2b xdut.n1 xdut.n2 )
 set edge_nodes = ( $edge_nodes xdut.q1 xdut.q2 xdut.pcn xdut.pcb xdut.p1d )
 set edge_nodes = ( $edge_nodes p1eb p1e p2eb p2e p1 p1b p2 p2b pc dpb dn )
-set edge_nodes = ( $edge_nodes xdut.l1_1 xdut.l1_2 xdut.l1_3 xdut.d1 xdut.l2_1 xdut.l2_2 xdut.l2_3 xdut.d2 xdut.enb )
-set edge_nodes = ( $edge_nodes xdut.g1_1 xdut.g1_2 xdut.g1_3 xdut.g1_4 xdut.g1_5 xdut.g1_6 xdut.g1_7 xdut.g1_8 xdut.g1_b xdut.fb1 )
-set edge_nodes = ( $edge_nodes xdut.g2_1 xdut.g2_2 xdut.g2_3 xdut.g2_4 xdut.g2_5 xdut.g2_6 xdut.g2_7 xdut.g2_8 xdut.g2_b xdut.fb2 )
+set edge_nodes = ( $edge_nodes xdut.l1_1 xdut.d1 xdut.l2_1 xdut.d2 xdut.enb )
+set edge_nodes = ( $edge_nodes xdut.g1_1 xdut.g1_2 xdut.g1_3 xdut.g1_4 xdut.g1_5 xdut.g1_6 xdut.g1_b xdut.fb1 xdut.g2_1 xdut.fb2 )
 save i(Vdd) v(clk) v(en) v(y) $edge_nodes
 tran 1n $&m_tend 0 20n
 * figures only from a run that reached its end
@@ -58,6 +57,22 @@ echo "run_end_us = $&tran_end_us"
 if tran_end gt ($&m_tend - 1n)
 let vh = $&m_vdd/2
 let tw = $&m_tw
+* time points a period (the figure of merit for the whole circuit's run time): accepted points in four whole
+* periods of steady running, from 1 us before the rising edge at tclk0 + 5T; and those 0-10 ns and 10-100 ns
+* after either clock edge (the clkgen's own sequence), by the time since the last edge at the source. The 20 ns
+* step limit alone sets about 780 a period in the quiet halves; compare designs on the same bench and corner.
+let tp0 = $&m_tclk0 + 5*$&m_T - 1u
+let tp1 = tp0 + 4*$&m_T
+let pwin = (time ge tp0) * (time lt tp1)
+let tph = (time - $&m_tclk0) - ($&m_T/2)*floor((time - $&m_tclk0)/($&m_T/2))
+let pe1 = pwin * (tph lt 10n)
+let pe2 = pwin * (tph ge 10n) * (tph lt 100n)
+let npts_period = mean(pwin)*length(pwin)/4
+let npts_edges_0_10ns_period = mean(pe1)*length(pe1)/4
+let npts_edges_10_100ns_period = mean(pe2)*length(pe2)/4
+echo "timepoints_per_period = $&npts_period"
+echo "timepoints_0_10ns_after_edges_per_period = $&npts_edges_0_10ns_period"
+echo "timepoints_10_100ns_after_edges_per_period = $&npts_edges_10_100ns_period"
 * steady state, one period from tw (p1 high at tw): p1e, p1 fall, pc rises; p2e, p2 rise; then p2e, pc, p2 fall; p1e, p1 rise
 meas tran a_p1e_f when v(p1e)=vh fall=1 from=$&tw
 meas tran a_p1_f when v(p1)=vh fall=1 from=$&tw
@@ -73,17 +88,29 @@ meas tran a_p1b_r when v(p1b)=vh rise=1 from=$&tw
 meas tran a_p2b_f when v(p2b)=vh fall=1 from=$&tw
 meas tran a_p2b_r when v(p2b)=vh rise=1 from=$&tw
 meas tran a_p1b_f when v(p1b)=vh fall=1 from=$&tw
-let gap12 = (a_p2e_r - a_p1_f)*1e9
-let gap12b = (a_p2b_f - a_p1b_r)*1e9
-let gap21 = (a_p1e_r - a_p2_f)*1e9
-let gap21b = (a_p1b_f - a_p2b_r)*1e9
-let lead1 = (a_p1_f - a_p1e_f)*1e9
-let lead2 = (a_p2_f - a_p2e_f)*1e9
-let rise1 = (a_p1_r - a_p1e_r)*1e9
-let rise2 = (a_p2_r - a_p2e_r)*1e9
-let pc_after_p1f = (a_pc_r - a_p1_f)*1e9
-let pc_before_p2e = (a_p2e_r - a_pc_r)*1e9
-let pc_fall_before_p1 = (a_p1e_r - a_pc_f)*1e9
+* the intervals by TRIG/TARG, at full precision (WHEN results keep seven digits, 0.1 ns here)
+meas tran d_gap12 trig v(p1) val=vh fall=1 from=$&tw targ v(p2e) val=vh rise=1 from=$&tw
+meas tran d_gap12b trig v(p1b) val=vh rise=1 from=$&tw targ v(p2b) val=vh fall=1 from=$&tw
+meas tran d_gap21 trig v(p2) val=vh fall=1 from=$&tw targ v(p1e) val=vh rise=1 from=$&tw
+meas tran d_gap21b trig v(p2b) val=vh rise=1 from=$&tw targ v(p1b) val=vh fall=1 from=$&tw
+meas tran d_lead1 trig v(p1e) val=vh fall=1 from=$&tw targ v(p1) val=vh fall=1 from=$&tw
+meas tran d_lead2 trig v(p2e) val=vh fall=1 from=$&tw targ v(p2) val=vh fall=1 from=$&tw
+meas tran d_rise1 trig v(p1e) val=vh rise=1 from=$&tw targ v(p1) val=vh rise=1 from=$&tw
+meas tran d_rise2 trig v(p2e) val=vh rise=1 from=$&tw targ v(p2) val=vh rise=1 from=$&tw
+meas tran d_pca trig v(p1) val=vh fall=1 from=$&tw targ v(pc) val=vh rise=1 from=$&tw
+meas tran d_pcb trig v(pc) val=vh rise=1 from=$&tw targ v(p2e) val=vh rise=1 from=$&tw
+meas tran d_pcf trig v(pc) val=vh fall=1 from=$&tw targ v(p1e) val=vh rise=1 from=$&tw
+let gap12 = d_gap12*1e9
+let gap12b = d_gap12b*1e9
+let gap21 = d_gap21*1e9
+let gap21b = d_gap21b*1e9
+let lead1 = d_lead1*1e9
+let lead2 = d_lead2*1e9
+let rise1 = d_rise1*1e9
+let rise2 = d_rise2*1e9
+let pc_after_p1f = d_pca*1e9
+let pc_before_p2e = d_pcb*1e9
+let pc_fall_before_p1 = d_pcf*1e9
 echo "gap_p1_p2_ns = $&gap12"
 echo "gap_p1b_p2b_ns = $&gap12b"
 echo "gap_p2_p1_ns = $&gap21"

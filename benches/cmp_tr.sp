@@ -3,8 +3,9 @@ cmp transient (scratch bench): +-1 mV decisions, decision time, static current, 
 * inp about vcm in cycles 0-5: -1, +1, +1, -1, -1, +1 mV (changed while ck is low): toggles and repeats, so a
 * decision that follows the last one instead of the input shows as an error. Both inputs through 1 kOhm, inp also
 * loaded by 0.2 pF (an OTA output with its feedback capacitors).
-* Figures: t_dec_ns (worst ck 50% -> latch decision 50% at the SR latch input), t_q_ns (worst ck -> q/qb toggle),
-* errors (cycles whose q differs from sign(inp - inm)), hold_ok (q kept through each precharge),
+* Figures: t_in_ns (worst ck 50% -> |outp - outn| first above a tenth of vdd, after which regeneration outruns a
+* mV input change), t_dec_ns (worst ck 50% -> latch decision 50% at the SR latch input), t_q_ns (worst ck -> q/qb
+* toggle), errors (cycles whose q differs from sign(inp - inm)), hold_ok (q kept through each precharge),
 * i_cklow_na / i_ckhigh_na (comparator supply, ck low / ck high after the decision), kick_inm_mv.
 .param tc=1u
 Vddc vddc 0 {vdd}
@@ -20,12 +21,16 @@ XDUT vddc 0 inp inm ck q qb cmp
 Cq q 0 5f
 Cqb qb 0 5f
 .control
-save v(ck) v(q) v(qb) v(inp) v(inm) v(xdut.s) v(xdut.r) i(vddc) v(vddc)
+save v(ck) v(q) v(qb) v(inp) v(inm) v(xdut.s) v(xdut.r) v(xdut.outp) v(xdut.outn) i(vddc) v(vddc)
 tran 0.1n 6.6u
 let vh = 0.5*v(vddc)[0]
 let sr = v(xdut.s) + v(xdut.r)
+let vsplit = 0.1*v(vddc)[0]
+let split = abs(v(xdut.outp) - v(xdut.outn))
 * decision: ck rise k+1 (cycle k) -> s or r rises
 let tdec = 0
+let tin = 0
+let inmiss = 0
 let errs = 0
 let hold = 1
 let k = 0
@@ -43,6 +48,17 @@ while k < 6
  if dk gt tdec
   let tdec = dk
  end
+* input time: a failed meas keeps its old value, so each cycle starts from -1; a split after ck falls belongs to a
+* later cycle
+ let ik = -1
+ meas tran ik trig v(ck) val=$&vh rise=$&kk targ split val=$&vsplit rise=1 td=$&t0
+ if ik lt 0 or ik gt 0.45u
+  let inmiss = inmiss + 1
+ else
+  if ik gt tin
+   let tin = ik
+  end
+ end
  let tq = k*1u + 0.99u
  meas tran qk find v(q) at=$&tq
  let got = qk gt vh
@@ -58,6 +74,12 @@ while k < 6
   end
  end
  let k = k + 1
+end
+if inmiss eq 0
+ let t_in_ns = tin*1e9
+ echo "t_in_ns = $&t_in_ns"
+else
+ echo "t_in_ns: outputs did not split in $&inmiss cycles"
 end
 let t_dec_ns = tdec*1e9
 echo "t_dec_ns = $&t_dec_ns"

@@ -1,7 +1,16 @@
 mod: the whole Ashmod circuit on transistors converting vcm + 100 mV - enable, reset, data valid, 128 bits
 .include ip/ashmod.spice
+* the sequencer as its RTL in d_cosim, outputs through kit buffers (pd keeps the kit cells)
+.include benches/ctrl_cosim.inc
 * KLU: with the default sparse solver the whole circuit stopped at phase edges (timestep too small)
 .option klu
+* STEP CONTROL
+* With any XSPICE A device in the circuit ngspice cuts trtol to 1 unless the variable xtrtol is set, which nearly
+* doubled the time points of every active window (1362 a period against 770 with the kit-cell sequencer). An
+* .option line is also a variable, and xtrtol replaces trtol while A devices are present, so both are set here.
+* trtol stays at its default 7: trtol 20 with reltol 3e-4 took 363 time points a period against 636, but mod at
+* ff_hot then stopped at 1257.19 us, just after a falling clock edge.
+.option trtol=7 xtrtol=7
 
 .param T = 15.625u
 .param tclk0 = 15u
@@ -62,7 +71,7 @@ Cref irefn 0 1p
 .model dclamp D(is=1e-15)
 Vib irefn ibias 0
 
-Xdut vdd 0 vin vcm vrefp vrefn ibias clk en bs valid ashmod
+Xdut vdd 0 vin vcm vrefp vrefn ibias clk en bs valid ashmod_cosim
 Xlbs bsl bs vio 0 sg13g2_buf_1
 Xlva val valid vio 0 sg13g2_buf_1
 

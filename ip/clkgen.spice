@@ -53,36 +53,27 @@ XMo5 p2eb n2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ driver
 XMo6 p2eb n2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ driver
 XMo7 p2e p2eb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ driver
 XMo8 p2e p2eb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ driver
-* --- delay chains of slow stages. A stage is a short switch pair (gates on the stage input) between two long
+* --- delay chains of slow stages, nine in all (one for each lead, six for the gap after p1, one for the gap
+*     after p2): the whole circuit's transient takes time points while a chain ramps, so each gap or lead has the
+*     fewest stages that meet it. A stage is a short switch pair (gates on the stage input) between two long
 *     limiters whose gates are en and enb: about 2.6 uA into 12 fF (10 fF of MIM and the next stage's switches),
-*     0.2 V/ns and ~3 ns a stage, the same at every corner within the tables' spread. The long devices' 30 um2 of
+*     0.2 V/ns and 2-4 ns a stage, the same at every corner within the tables' spread. The long devices' 9.5 um2 of
 *     gate never sits at full bias in power-down (thin oxide tunnels about 0.47 nA/um2 NMOS at tt, ten times that
 *     at ff_hot), and keepers hold every node at its idle level while en is low (stage outputs alternately high and
 *     low, as with p1 and p2 low), so en rising starts the chains already settled: no node ramps at power-up.
-XMh1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local complement of en: drives 13 um2 of limiter gate (~110 fF) in ~1 ns
+XMh1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local complement of en: drives 4.2 um2 of limiter gate (~35 fF) in well under 1 ns
 XMh2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ local complement of en
-* --- early-phase lead: d1 = p1e delayed by three slow stages and an inverter; p1 = p1e OR d1 rises with p1e and
-*     falls about three stage delays after it.
+* --- early-phase lead: d1 = p1e delayed by one slow stage and an inverter; p1 = p1e OR d1 rises with p1e and
+*     falls one stage delay after it (1.8 / 2.4 / 3.9 ns at ff_hot / tt / ss_cold): bottom-plate sampling needs
+*     only the early switch off first.
 XMl1pl1 l1_p1 enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ limiter, on while en: 2.6 uA (table P L2 8.8 uA/um at |Vgs| vdd); gate off in power-down
 XMl1ps1 l1_1 p1e l1_p1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ switch: the stage input sees 0.06 um2 of gate, so a held-high input tunnels pA, not nA
 XMl1ns1 l1_1 p1e l1_n1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ switch
 XMl1nl1 l1_n1 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ limiter matched to the PMOS (table N L5 18 uA/um at |Vgs| vdd)
 XMl1k1 l1_1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ keeper: holds the idle level (input low, output high) while en is low
-XCl1_1 l1_1 vss cap_cmim w=2.6u l=2.6u m=1 $ 10 fF: with the next stage's switches and the junctions about 12 fF, 0.2 V/ns at 2.6 uA, ~3 ns a stage
-XMl1pl2 l1_p2 enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as l1 stage 1
-XMl1ps2 l1_2 l1_1 l1_p2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as l1 stage 1
-XMl1ns2 l1_2 l1_1 l1_n2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as l1 stage 1
-XMl1nl2 l1_n2 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as l1 stage 1
-XMl1k2 l1_2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as l1 stage 1
-XCl1_2 l1_2 vss cap_cmim w=2.6u l=2.6u m=1 $ as stage 1
-XMl1pl3 l1_p3 enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as l1 stage 1
-XMl1ps3 l1_3 l1_2 l1_p3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as l1 stage 1
-XMl1ns3 l1_3 l1_2 l1_n3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as l1 stage 1
-XMl1nl3 l1_n3 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as l1 stage 1
-XMl1k3 l1_3 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ as l1 stage 1
-XCl1_3 l1_3 vss cap_cmim w=2.6u l=2.6u m=1 $ as l1 stage 1
-XMl1b3 d1 l1_3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ output inverter: holds d1 at the rail against the NOR's Miller kick
-XMl1b4 d1 l1_3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ output inverter
+XCl1_1 l1_1 vss cap_cmim w=2.6u l=2.6u m=1 $ 10 fF: with the inverter's gates and the junctions about 13 fF, 0.2 V/ns at 2.6 uA; keeps the lead above 1.5 ns at ff_hot
+XMl1b3 d1 l1_1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ output inverter: holds d1 at the rail against the NOR's Miller kick
+XMl1b4 d1 l1_1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ output inverter
 XMq1 pq1 p1e vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ q1 = NOR(p1e, d1) = NOT p1, from p1e: p1 rises after p1e
 XMq2 q1 d1 pq1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ series pull-up
 XMq3 q1 p1e vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ NOR2 pull-down
@@ -93,20 +84,8 @@ XMl2ns1 l2_1 p2e l2_n1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as l1 stage 1
 XMl2nl1 l2_n1 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as l1 stage 1
 XMl2k1 l2_1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ as l1 stage 1
 XCl2_1 l2_1 vss cap_cmim w=2.6u l=2.6u m=1 $ as stage 1
-XMl2pl2 l2_p2 enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as l1 stage 1
-XMl2ps2 l2_2 l2_1 l2_p2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as l1 stage 1
-XMl2ns2 l2_2 l2_1 l2_n2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as l1 stage 1
-XMl2nl2 l2_n2 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as l1 stage 1
-XMl2k2 l2_2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as l1 stage 1
-XCl2_2 l2_2 vss cap_cmim w=2.6u l=2.6u m=1 $ as stage 1
-XMl2pl3 l2_p3 enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as l1 stage 1
-XMl2ps3 l2_3 l2_2 l2_p3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as l1 stage 1
-XMl2ns3 l2_3 l2_2 l2_n3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as l1 stage 1
-XMl2nl3 l2_n3 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as l1 stage 1
-XMl2k3 l2_3 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ as l1 stage 1
-XCl2_3 l2_3 vss cap_cmim w=2.6u l=2.6u m=1 $ as l1 stage 1
-XMl2b3 d2 l2_3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ output inverter: holds d2 at the rail against the NOR's Miller kick
-XMl2b4 d2 l2_3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ output inverter
+XMl2b3 d2 l2_1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ output inverter: holds d2 at the rail against the NOR's Miller kick
+XMl2b4 d2 l2_1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ output inverter
 XMq5 pq2 p2e vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ q2 = NOR(p2e, d2) = NOT p2
 XMq6 q2 d2 pq2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ series pull-up
 XMq7 q2 p2e vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ NOR2 pull-down
@@ -120,14 +99,17 @@ XMo13 p2 q2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ driver
 XMo14 p2 q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ driver
 XMo15 p2b p2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ driver
 XMo16 p2b p2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ driver
-* --- non-overlap gap: fb1 = p1 delayed by eight slow stages, so p2e may rise about eight stage delays after p1
-*     falls; fb1's delayed rise is harmless (g2b holds n2 low while clk is high). Same for p2.
+* --- non-overlap gap after p1: fb1 = p1 delayed by six slow stages and two inverters, so p2e rises six stage
+*     delays after p1 falls (24.7 ns at ss_cold). pc rises one stage after p1 falls and the other five stages
+*     leave the comparator its window. The stage current grows with the supply much faster than the comparator
+*     speeds up: with four stages, ss devices at 1.32 V and -40 C left 7.0 ns for a 6.8 ns decision at 1 mV.
+*     fb1's delayed rise is harmless (g2b holds n2 low while clk is high).
 XMg1pl1 g1_p1 enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ limiter, on while en: 2.6 uA (table P L2 8.8 uA/um at |Vgs| vdd); gate off in power-down
 XMg1ps1 g1_1 p1 g1_p1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ switch: the stage input sees 0.06 um2 of gate, so a held-high input tunnels pA, not nA
 XMg1ns1 g1_1 p1 g1_n1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ switch
 XMg1nl1 g1_n1 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ limiter matched to the PMOS (table N L5 18 uA/um at |Vgs| vdd)
 XMg1k1 g1_1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ keeper: holds the idle level (input low, output high) while en is low
-XCg1_1 g1_1 vss cap_cmim w=2.6u l=2.6u m=1 $ 10 fF: with the next stage's switches and the junctions about 12 fF, 0.2 V/ns at 2.6 uA, ~3 ns a stage
+XCg1_1 g1_1 vss cap_cmim w=2.6u l=2.6u m=1 $ 10 fF: with the next stage's switches and the junctions about 12 fF, 0.2 V/ns at 2.6 uA, 2-4 ns a stage
 XMg1pl2 g1_p2 enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1
 XMg1ps2 g1_2 g1_1 g1_p2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as g1 stage 1
 XMg1ns2 g1_2 g1_1 g1_n2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
@@ -158,74 +140,20 @@ XMg1ns6 g1_6 g1_5 g1_n6 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
 XMg1nl6 g1_n6 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as g1 stage 1
 XMg1k6 g1_6 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
 XCg1_6 g1_6 vss cap_cmim w=2.6u l=2.6u m=1 $ as stage 1
-XMg1pl7 g1_p7 enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1
-XMg1ps7 g1_7 g1_6 g1_p7 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as g1 stage 1
-XMg1ns7 g1_7 g1_6 g1_n7 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
-XMg1nl7 g1_n7 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as g1 stage 1
-XMg1k7 g1_7 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
-XCg1_7 g1_7 vss cap_cmim w=2.6u l=2.6u m=1 $ as stage 1
-XMg1pl8 g1_p8 enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1
-XMg1ps8 g1_8 g1_7 g1_p8 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as g1 stage 1
-XMg1ns8 g1_8 g1_7 g1_n8 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
-XMg1nl8 g1_n8 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as g1 stage 1
-XMg1k8 g1_8 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
-XCg1_8 g1_8 vss cap_cmim w=2.6u l=2.6u m=1 $ as stage 1
-XMg1b1 g1_b g1_8 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ buffer: no slow node drives the NOR itself
-XMg1b2 g1_b g1_8 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as the l1 buffer
+XMg1b1 g1_b g1_6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum inverter: no slow node drives the NOR itself, little load on g1_6
+XMg1b2 g1_b g1_6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum inverter
 XMg1b3 fb1 g1_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ holds fb1 at the rail against the NOR's Miller kick
-XMg1b4 fb1 g1_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as the l1 buffer
+XMg1b4 fb1 g1_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as the l1 output inverter
+* --- non-overlap gap after p2 (no comparator in it): fb2 = p2 delayed by one slow stage and an inverter, so p1e
+*     rises one stage delay after p2 falls (2.0 / 2.7 / 4.3 ns at ff_hot / tt / ss_cold).
 XMg2pl1 g2_p1 enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1
 XMg2ps1 g2_1 p2 g2_p1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as g1 stage 1
 XMg2ns1 g2_1 p2 g2_n1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
 XMg2nl1 g2_n1 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as g1 stage 1
 XMg2k1 g2_1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
 XCg2_1 g2_1 vss cap_cmim w=2.6u l=2.6u m=1 $ as stage 1
-XMg2pl2 g2_p2 enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1
-XMg2ps2 g2_2 g2_1 g2_p2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as g1 stage 1
-XMg2ns2 g2_2 g2_1 g2_n2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
-XMg2nl2 g2_n2 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as g1 stage 1
-XMg2k2 g2_2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
-XCg2_2 g2_2 vss cap_cmim w=2.6u l=2.6u m=1 $ as stage 1
-XMg2pl3 g2_p3 enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1
-XMg2ps3 g2_3 g2_2 g2_p3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as g1 stage 1
-XMg2ns3 g2_3 g2_2 g2_n3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
-XMg2nl3 g2_n3 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as g1 stage 1
-XMg2k3 g2_3 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
-XCg2_3 g2_3 vss cap_cmim w=2.6u l=2.6u m=1 $ as stage 1
-XMg2pl4 g2_p4 enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1
-XMg2ps4 g2_4 g2_3 g2_p4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as g1 stage 1
-XMg2ns4 g2_4 g2_3 g2_n4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
-XMg2nl4 g2_n4 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as g1 stage 1
-XMg2k4 g2_4 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
-XCg2_4 g2_4 vss cap_cmim w=2.6u l=2.6u m=1 $ as stage 1
-XMg2pl5 g2_p5 enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1
-XMg2ps5 g2_5 g2_4 g2_p5 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as g1 stage 1
-XMg2ns5 g2_5 g2_4 g2_n5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
-XMg2nl5 g2_n5 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as g1 stage 1
-XMg2k5 g2_5 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
-XCg2_5 g2_5 vss cap_cmim w=2.6u l=2.6u m=1 $ as stage 1
-XMg2pl6 g2_p6 enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1
-XMg2ps6 g2_6 g2_5 g2_p6 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as g1 stage 1
-XMg2ns6 g2_6 g2_5 g2_n6 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
-XMg2nl6 g2_n6 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as g1 stage 1
-XMg2k6 g2_6 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
-XCg2_6 g2_6 vss cap_cmim w=2.6u l=2.6u m=1 $ as stage 1
-XMg2pl7 g2_p7 enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1
-XMg2ps7 g2_7 g2_6 g2_p7 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as g1 stage 1
-XMg2ns7 g2_7 g2_6 g2_n7 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
-XMg2nl7 g2_n7 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as g1 stage 1
-XMg2k7 g2_7 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
-XCg2_7 g2_7 vss cap_cmim w=2.6u l=2.6u m=1 $ as stage 1
-XMg2pl8 g2_p8 enb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 $ as g1 stage 1
-XMg2ps8 g2_8 g2_7 g2_p8 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as g1 stage 1
-XMg2ns8 g2_8 g2_7 g2_n8 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
-XMg2nl8 g2_n8 en vss vss sg13_lv_nmos w=0.15u l=5u ng=1 $ as g1 stage 1
-XMg2k8 g2_8 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as g1 stage 1
-XCg2_8 g2_8 vss cap_cmim w=2.6u l=2.6u m=1 $ as stage 1
-XMg2b1 g2_b g2_8 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as the l1 buffer
-XMg2b2 g2_b g2_8 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as the l1 buffer
-XMg2b3 fb2 g2_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as the l1 buffer
-XMg2b4 fb2 g2_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as the l1 buffer
+XMg2b3 fb2 g2_1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ output inverter on the stage, as l1's: holds fb2 at the rail against the NOR's Miller kick
+XMg2b4 fb2 g2_1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ output inverter
 * --- comparator clock: p1d = NOT g1_1 (p1 delayed by one slow stage), pcb = NOT(NOR3(clk, p1d, bbar)), pc = NOT pcb
 XMc11 p1d g1_1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum inverter on the slow node g1_1 (1 fF more on it)
 XMc12 p1d g1_1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum inverter

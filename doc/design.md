@@ -388,44 +388,56 @@ is always active in p2. The two DAC steps agree with the coefficients within 0.3
 
 ### cmp (ip/cmp.spice)
 
-- StrongARM with an NMOS input pair of 1u/0.3u.
-  - The ss_cold table gives Vth 0.40 V and 6.8 uA/um at Vgs 0.5 V. A PMOS of L 0.3 at Vsg 0.58 V gives 2.6 uA/um.
-  - The cmp_pin bench runs a PMOS-input StrongARM with the same pair and tail sizes on the same stimulus:
-    t_dec 1.75 / 4.02 / 1.21 ns (tt/ss_cold/ff_hot), against 1.87 / 3.61 / 1.56 ns for cmp (both before the
-    wire loads below).
-  - Both resolve +-1 mV. The NMOS pair is kept: it is faster at ss_cold, the corner the 0.5 V input was chosen for.
-- Tail 0.3u/1u, weak on purpose. During precharge the tail node rises to ~0.5 V. A fast tail (2u/0.13u) pulled it
-  down in 0.3 ns, and the kick through Cgs (inm -24 mV, inp -3 mV) decided every ff_hot cycle; see failures.md.
+- StrongARM with an NMOS input pair of 2u/0.4u and a tail of 0.5u/0.5u, sized for the gap of the short-chain
+  clock generator: the decision must end before p2e rises, 14.2 / 20.7 / 12.1 ns after pc at tt / ss_cold /
+  ff_hot.
+  - At ss_cold the pair sets the speed, not the tail. With the earlier 1u/0.3u pair even a 1u/0.3u tail gave
+    5.4 ns from ck to q; with a 1u/0.3u tail, 0.5u/0.3u gave 9.6 ns, 1u/0.5u 4.56 ns and 2u/0.3u 3.4 ns. L 0.4
+    against 0.3 lowers Vth in this kit (3.90 against 4.30 ns) with no loss of resolution at ff_hot.
+  - The tail is set by the kick offset. During precharge the tail node rises to about 0.5 V, and the tail's pull
+    kicks both inputs through the pair's Cgs. The inputs see unequal impedances (x2 is an OTA output, vcm a 1 kOhm
+    source), so a fast tail turns the kick into an offset: 1u/0.5u and 1u/0.3u tails decided +-0.2 mV wrongly in
+    every ff_hot cycle, and the first cut's 2u/0.13u tail decided every ff_hot cycle from -24 mV on inm. 0.5u/0.5u
+    keeps the offset between 0.02 and 0.05 mV at ff_hot.
+  - A local 50 fF on inm, or on both inputs, lowered the kick on inm from 12.2 to 7.6 mV but broke +-0.05 mV at
+    ff_hot, so it was not kept. No capacitance is added on x2; the pair's gate grows from 0.3 to 0.8 um2, which
+    stab2 carries (its load is the comparator).
+  - The NMOS pair stays: the cmp_pin bench (a PMOS-input StrongARM with the first cut's sizes) was slower at
+    ss_cold, the corner the 0.5 V input was chosen for.
 - The latch outputs reach a NOR SR latch through equal minimum inverters, so both latch nodes have the same load
   in every state.
-
 - Wire loads on the regenerating and latch nodes (R11): 5 fF on outn and outp, 3 fF on the pair drains di1, di2
-  and the SR latch inputs s, r (before: 1 fF on outn and outp only). A latch with no load on its regenerating
-  nodes decides in tens of picoseconds in simulation, a step that the whole circuit's Newton solver had to take
-  near balance; drawn wires carry these loads anyway.
+  and the SR latch inputs s, r. A latch with no load on its regenerating nodes decides in tens of picoseconds in
+  simulation, a step that the whole circuit's Newton solver had to take near balance; drawn wires carry these
+  loads anyway.
 - The inverters from outn and outp to the SR latch are skewed low (NMOS 0.6/0.13, PMOS 0.15/0.13), so s or r
   rises only once its node is well below mid-rail. With equal inverters s and r rose together to 0.16 V near
   balance at ss_cold (cmp_meta, sr_both_v) and a block soak stopped there (Design failures, cmp); skewed, 0.008 V.
-- cmp_meta (ss_cold, decisions from 1 mV down to 0.1 uV): 7.05 ns at 1 mV, 7.63 ns at 100 uV, 9.58 ns at 10 uV;
-  at 1 uV and below neither s nor r rises within the 1 us evaluation, so q keeps the last decision; both
-  +100 uV and -100 uV give the same q (the kick-induced offset, below).
+- cmp_tr prints an input time, t_in_ns: from ck 50 % until |outp - outn| first exceeds a tenth of vdd. Past that
+  split the regeneration outruns a mV change of the input (at tt the split grows from 9.5 to 36 mV between 0.75
+  and 1.15 ns after ck and to 685 mV by 1.53 ns). tests/test_cmp_tr_input_time.py checks it on a stand-in with
+  known split times.
 
-| figure (cmp_tr: ck from sg13g2_buf_1 fed by a 1 ns edge, +-1 mV about vcm, both inputs via 1 kOhm, inp + 0.2 pF; schematic, with the loads above) | tt | ss_cold | ff_hot |
+| figure (cmp_tr: ck from sg13g2_buf_1 fed by a 1 ns edge, +-1 mV about vcm, both inputs via 1 kOhm, inp + 0.2 pF; schematic, 1 fF floor; first-cut tail 0.3u/1u and pair 1u/0.3u, then this landing) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| decision time, ck 50% -> SR-latch input 50%, worst of 6 (ns) | 3.43 | 7.19 | 2.72 |
-| half the clkgen gap at the same corner (clkgen_tr) (ns) | 9.5 | 14.2 | 7.9 |
-| ck 50% -> q/qb toggle, worst of 3 (ns) | 3.78 | 7.81 | 2.95 |
-| wrong decisions of 6 (-1, +1, +1, -1, -1, +1 mV) | 0 | 0 | 0 |
-| q held through each precharge | yes | yes | yes |
-| supply current, ck low / ck high after decision (nA) | 0.43 / 0.42 | 0.18 / 0.02 | 23 / 36 |
-| kickback peak on inm (1 kOhm, no other load) (mV) | 4.7 | 2.9 | 5.2 |
+| input time, ck 50% -> outputs split by vdd/10, worst of 6 (ns) | 3.01 / 1.33 | 6.69 / 2.57 | 1.98 / 0.91 |
+| decision time, ck 50% -> SR-latch input 50%, worst of 6 (ns) | 3.84 / 1.72 | 8.10 / 3.36 | 3.03 / 1.32 |
+| ck 50% -> q/qb toggle, worst of 6 (ns) | 4.23 / 2.03 | 8.74 / 3.90 | 3.28 / 1.54 |
+| time left before p2e rises with the six-stage gap (clkgen_tr's pc before p2e less ck -> q) (ns) | 9.99 / 12.19 | 11.93 / 16.77 | 8.85 / 10.59 |
+| wrong decisions of 6 (-1, +1, +1, -1, -1, +1 mV) | 0 / 0 | 0 / 0 | 0 / 0 |
+| q held through each precharge | yes / yes | yes / yes | yes / yes |
+| supply current, ck low / ck high after decision (nA) | 0.52, 0.39 / 0.71, 0.39 | 0.25, 0.01 / 0.40, 0.01 | 23.1, 36.4 / 24.8, 36.4 |
+| kickback peak on inm (1 kOhm, no other load) (mV) | 3.3 / 9.4 | 2.4 / 5.8 | 3.8 / 12.2 |
 
-With the 1 fF floor on every node (cshunt, commit 7fba15e), cmp_tr at tt only: decision 3.84 ns, 0 wrong of 6;
-the other corners were not rerun at block level.
-
-- Resolution margin: ±0.2 mV is decided correctly at ff_hot and ss_cold. At ff_hot ±0.05 mV gives 3 errors in
-  6, so the kick-induced offset there is between 0.05 and 0.2 mV. This was run on copies of the cmp_tr deck, not
-  a registered bench.
+- Resolution (copies of the cmp_tr deck with only the input changed, this landing's cmp): +-0.2, 0.1 and
+  0.05 mV right at ff_hot (+-0.02 mV wrong in every cycle, so the kick offset there lies between 0.02 and
+  0.05 mV; the first cut's between 0.1 and 0.2 mV); +-0.2 mV right at tt and ss_cold, +-0.05 mV wrong at both.
+- cmp_meta (ss_cold, decisions from 1 mV down to 0.1 uV): 3.28 / 3.92 / 4.19 / 4.36 / 4.78 ns at 1 mV / 100 uV /
+  10 uV / 1 uV / 0.1 uV, none undecided, sr_both_v 0.0078 V (the first cut, same day: 7.98 / 8.36 / 8.43 / 10.80
+  / 13.57 ns).
+- cmp_soak at tt (5 ms, phase 0, with the 22-stage clkgen's gap) ran whole: 319 decisions in 319 cycles.
+- pd_blocks: the comparator's power-down share is 0.266 nA at tt and 24.7 nA at ff_hot (0.252 and 23.0 nA with
+  the first cut).
 - Comparator mismatch offset was not simulated. In this loop it is shaped by both integrators.
 
 ## bias, clkgen, sequencer
@@ -476,15 +488,20 @@ All figures are schematic (kit models, no layout), from the block benches (bench
   clk*a, p2 by NOT clk*b, so p2 runs only after a p1 and the first p1 comes at the first rising edge with a high.
   en low clears a and b at once: the phase running when en falls ends at once (a shortened phase, no extra
   pulse; the sequencer sets rst in the same instant).
-- Non-overlap: cross-coupled NOR pair; each side waits for the other's late phase plus a gap delay, fb1 = p1
-  delayed by eight slow stages and two inverters (fb2 likewise from p2). The plan's design review (R10) found the
-  first cut's delays (0.25-0.5 uA into 63-254 fF, about 1 V/us through a sharpening inverter) where the whole
-  circuit failed its Newton steps; the gaps are now 10-50 ns and the lead 3-15 ns (architecture, Clocking), made
-  by chains whose every node moves at 0.17 V/ns or faster.
+- Non-overlap: cross-coupled NOR pair; each side waits for the other's late phase plus a gap delay. fb1 = p1
+  delayed by six slow stages and two inverters, fb2 = p2 delayed by one slow stage and an inverter. The gap after
+  p1 holds the comparator's decision, and the gap after p2 only has to keep p2's switches off before p1e closes.
+- Why so few stages: the whole circuit's transient takes about seven time points for every transition of a slow
+  stage, and each chain passes both edges of its input. With 22 stages (3 for each lead, 8 for each gap) about 330
+  of mod's 780 time points a period fell 10 to 60 ns after the clock edges (Attempts, mod's run time). Now there
+  are nine: one for each lead, six for the gap after p1 and one for the gap after p2. The plan
+  gave gaps of 10 to 50 ns and leads of 3 to 15 ns. We keep each delay at the fewest stages that meet what it is
+  for, so the gap after p2 (2.0 to 4.3 ns) and the leads (1.8 to 3.9 ns) now sit below the plan's ranges. A
+  2 ns lead is enough for bottom-plate sampling, because the phase lines switch in well under 0.5 ns.
 - A slow stage: a short switch pair (PMOS 0.3/0.13, NMOS 0.15/0.13, gates on the stage input) between two long
   limiters, PMOS 0.3/2 (gate enb) and NMOS 0.15/5 (gate en), about 2.6 uA at |Vgs| = vdd (tables: PMOS L 2
   8.8 / 8.4 / 8.7, NMOS L 5 18 / 22 / 15 uA/um at tt / ss_cold / ff_hot), into 10 fF of cap_cmim plus the next
-  stage's switches and junctions: about 0.2 V/ns and 2-3.5 ns a stage. Keepers (a minimum PMOS on en at the odd
+  stage's switches and junctions: about 0.2 V/ns and 2 to 4 ns a stage. Keepers (a minimum PMOS on en at the odd
   stages, a minimum NMOS on enb at the even ones) hold every node at its idle level while en is low, as p1, p1e,
   p2 and p2e low set it, so en starts the chains settled and no node ramps at power-up.
 - Why the limiters sit on en and not on the stage input: the kit's thin-oxide gate current is 0.47 nA/um2 for
@@ -493,36 +510,45 @@ All figures are schematic (kit models, no layout), from the block benches (bench
   Plain inverters of the same long devices put 30 um2 of gate at full bias in power-down: 10.2 nA at tt
   (clkgen_tr on the inverter-chain cut of this work); with the limiters off and only 0.06 um2 of switch gate on
   each held node, 1.29 nA.
-- Early phases: p1 = p1e OR d1, d1 = p1e delayed by three slow stages and an inverter, so p1 rises with p1e and
-  falls 5.6-10.4 ns after it. pc = NOT clk * NOT p1d * b, p1d = NOT g1_1 (p1 delayed by one slow stage);
-  dpb = NAND(y, p2); dn = NOR(y, p2b). The chains' last nodes drive an inverter, never the NOR pair itself: with a slow stage on the NOR's input, n1 rising kicked fb2
-  0.24 V up through the NOR's gate-drain capacitance (Design failures, clkgen).
+- Early phases: p1 = p1e OR d1, d1 = p1e delayed by one slow stage and an inverter, so p1 rises with p1e and
+  falls one stage after it. pc = NOT clk * NOT p1d * b, p1d = NOT g1_1 (p1 delayed by one slow stage);
+  dpb = NAND(y, p2); dn = NOR(y, p2b). The chains' last nodes drive an inverter, never the NOR pair itself: with a
+  slow stage on the NOR's input, n1 rising kicked fb2 0.24 V up through the NOR's gate-drain capacitance (Design
+  failures, clkgen).
 - pc rises one slow stage after p1 falls, so the comparator decides in the gap and its edge stays apart from
-  p1's (decision done 5.9 / 11.3 / 4.4 ns into a gap of 19.2 / 28.5 / 15.8 ns, within half of it). With pc
-  straight from p1 the two edges coincided, and CI's mod stopped twice there (Design failures, whole circuit).
-  With pc from p1e (the first cut's choice) the decision fell in the 7 ns lead, and its kick on x2, -14 mV through ota2's output, was still there 2 ns before p1 ended, where pd reads the integrators: vint_err
-  14.1 / 8.4 / 19.3 mV (pd in the decks soak, commit 4bb0f60). x2 only feeds the comparator and int2 holds its
-  charge through the kick, so the conversion never saw it; the reading did.
-- clkgen_tr (kit buf_1 clock, 1 ns edges; 30 fF on each output besides the cell's wire loads; signoff sim
-  benches/blocks.toml clkgen_tr, schematic, clkgen of commit d1b8ff8):
+  p1's. With pc straight from p1 the two edges coincided, and CI's mod stopped twice there (Design failures, whole
+  circuit). With pc from p1e (the first cut's choice) the decision fell in the lead, and its kick on x2, -14 mV
+  through ota2's output, was still there 2 ns before p1 ended, where pd reads the integrators. x2 only feeds the
+  comparator and int2 holds its charge through the kick, so the conversion never saw it; the reading did.
+- The strobe stays in the gap after p1. A strobe at the start of p1 would free the gap, but Cs1's recharge then
+  moves vcm, the comparator's reference, by 20 to 50 mV during the decision (review R20). A decision that ends
+  after p2 rises would let the DAC select change inside p2 and kick vg1 twice. So the comparator takes its input
+  sooner (cmp, below): ck to q in 2.0 / 3.9 / 1.5 ns leaves 12.2 / 16.8 / 10.6 ns before p2e rises.
+- Why six gap stages and not four: the stage current grows with (vdd - Vth) squared, much faster than the
+  comparator speeds up. With four stages and the first comparator, ss devices at 1.32 V and -40 C with bcs
+  passives left a 6.98 ns window for a 6.8 ns decision at 1 mV, and inputs of 100 uV and below were decided
+  after p2e rose (review of the clock change, C1). With the faster comparator and four stages that corner left
+  4.1 ns at 1 mV and none at 1 uV; with six stages it leaves 8.4 ns at 1 mV and 1.6 ns at 0.1 uV (the review's
+  cmp_clk bench, comparator on pc with q on y).
+- clkgen_tr (kit buf_1 clock, 1 ns edges; 30 fF on each output besides the cell's wire loads; 1 fF floor on every
+  node; `make block BENCH=clkgen_tr CORNER=C`, schematic, the clkgen of this landing):
+
   | figure | tt | ss_cold | ff_hot |
   |---|---|---|---|
-  | gap p1 fall -> p2e rise (ns) | 19.2 | 28.5 | 15.8 |
-  | gap p2 fall -> p1e rise (ns) | 19.1 | 28.4 | 15.7 |
-  | p1e fall -> p1 fall (ns) | 7.0 | 10.4 | 5.6 |
-  | p2e fall -> p2 fall (ns) | 6.9 | 10.4 | 5.6 |
-  | p1 rise after p1e rise (ns) | 0.3 | 0.5 | 0.2 |
-  | pc rise after p1 fall (ns) | 2.1 | 3.5 | 1.5 |
-  | pc rise before p2e rise (ns) | 17.1 | 25.0 | 14.3 |
-  | pc fall before next p1e rise (ns) | 26.3 | 39.3 | 21.5 |
-  | slowest 20-80 % edge of the 54 nodes that drive a gate (V/ns) | 0.218 | 0.175 | 0.228 |
-  | runts (a node crossing one level more often than the other) | 0 | 0 | 0 |
-  | first p1 after en (en 10 ns after a rising edge) (us) | 15.62 | 15.62 | 15.62 |
-  | first p1 after en (en 1 us into a low half) (us) | 6.81 | 6.82 | 6.81 |
-  | supply current running (uA) | 0.069 | 0.060 | 0.284 |
-  | supply current, en low, clock held (nA) | 1.31 | 0.069 | 146 |
-  DAC selects right in two successive p2 of opposite y; with en low all phases, pc and dn stay low, the b
-  outputs and dpb high (clock running and held).
-  With the 1 fF floor on every node (cshunt, commit 7fba15e), clkgen_tr at tt only: gap 22.1 ns, lead 7.9 ns, pc
-  2.4 ns after p1, slowest edge 0.187 V/ns, all inside their bounds; ss_cold and ff_hot were not rerun at block
-  level (mod and pd run clkgen at every corner in the whole circuit).
+  | gap p1 fall -> p2e rise (ns) | 16.61 | 24.66 | 13.85 |
+  | gap p2 fall -> p1e rise (ns) | 2.67 | 4.32 | 2.00 |
+  | lead p1e fall -> p1 fall, p2e fall -> p2 fall (ns) | 2.41 / 2.42 | 3.87 / 3.89 | 1.82 / 1.82 |
+  | pc rise after p1 fall (ns) | 2.39 | 3.99 | 1.72 |
+  | pc rise before p2e rise (ns) | 14.22 | 20.67 | 12.13 |
+  | slowest 20-80 % edge of the nodes that drive a gate (V/ns) | 0.194 | 0.159 | 0.198 |
+  | runts, DAC select errors | 0, 0 | 0, 0 | 0, 0 |
+  | first p1 after en, en 10 ns after a rising edge / 1 us into a low half (us) | 15.62 / 6.81 | 15.62 / 6.82 | 15.62 / 6.81 |
+  | supply current running (uA) | 0.059 | 0.051 | 0.234 |
+  | supply current, en low, clock held (nA) | 1.23 | 0.064 | 138 |
+
+  The 22-stage clkgen gave a gap of 22.1 ns and a lead of 7.9 ns at tt on the same bench. With en low all phases,
+  pc and dn stay low, the b outputs and dpb high (clock running and held); en low ends a running phase within
+  1.1 to 2.6 ns. clkgen_tr also prints its time points a period over four steady periods (1252 at tt against
+  1366 with the 22 stages, of which the bench's 20 ns step limit sets about 780).
+- clkgen_soak at tt (5 ms, en shift 0) ran whole with four gap stages: 317 p1 and 316 p2 pulses. The six-stage
+  cell was soaked in the whole circuit only (doc/soak.md).
