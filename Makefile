@@ -50,7 +50,7 @@ soak: ctrl
 
 # Crossings (outside CI). Each block's shortest bench runs once at the four corners of benches/crossings.toml,
 # three at once, and a run that stops or prints no figure fails the target. BLOCKS=ota2 runs one block.
-CROSSING_CORNERS := x_ss_cold x_ff_low x_ss_bcs x_ff_wcs
+CROSSING_CORNERS := x_ss_cold x_ff_low x_ss_bcs x_ff_wcs x_ss_high
 BLOCKS ?= bias ota1 int1 ota2 int2 cmp clkgen ctrl
 crossing_bench_bias   := bias_tr
 crossing_bench_ota1   := ota1_ol

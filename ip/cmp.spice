@@ -1,8 +1,8 @@
 .subckt cmp vdd vss inp inm ck q qb
 * --- StrongARM ---
-XM0 tail ck vss vss sg13_lv_nmos w=0.5u l=0.5u          $ tail: a 1/0.5 or 1/0.3 tail moves the kick offset at ff_hot above 0.2 mV; 0.5/0.5 keeps it under 0.1 mV
-XM1 di1 inp tail vss sg13_lv_nmos w=2u l=0.4u           $ input pair: at ss_cold it sets the speed (ck to q 6.3 ns at 1u/0.3u, 3.9 ns at 2u/0.4u); Vth falls with L
-XM2 di2 inm tail vss sg13_lv_nmos w=2u l=0.4u           $ input pair, equal to XM1
+XM0 tail ck vss vss sg13_lv_nmos w=0.3u l=1u            $ tail: weak on purpose, the tail node (precharged near 0.5 V) falls over ns: slow kick on the inputs
+XM1 di1 inp tail vss sg13_lv_nmos w=1u l=0.3u           $ input pair, L 0.3: lower Vth than L 0.13 (0.40 vs 0.50 V ss_cold); 1 um for small kickback
+XM2 di2 inm tail vss sg13_lv_nmos w=1u l=0.3u           $ input pair, equal to XM1
 XM3 outn outp di1 vss sg13_lv_nmos w=1u l=0.13u         $ cross-coupled NMOS, short: fast regeneration
 XM4 outp outn di2 vss sg13_lv_nmos w=1u l=0.13u         $ cross-coupled NMOS
 XM5 outn outp vdd vdd sg13_lv_pmos w=1u l=0.13u         $ cross-coupled PMOS, short

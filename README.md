@@ -65,17 +65,16 @@ and 0.625, 0.633, 0.625, 0.633, 0.633, 0.625, 0.625 and 0.625 on samples 1 to 8.
 Set-up on a fresh machine of this kind (the EDA tools and the IHP kit under PDK_ROOT are part of the machine):
 
     make typical     # the main job: builds the sequencer and runs the whole circuit (mod) at the typical corner
-    make test        # the project's tests (installs pytest first): mod's and pd's measurements, the soak's
-                     # reading of runs, the Tian fragment, gm/ID sweep, netlist writer, results table
+    make test        # the project's tests (installs pytest first): mod's, pd's and cmp_tr's measurements, the
+                     # soak's reading of runs, the Tian fragment, gm/ID sweep, netlist writer, results table
 
 `make signoff` runs the whole sign-off (`signoff run signoff/ashmod.toml`); `make gmid` writes the device tables;
-`make block BENCH=NAME CORNER=C` runs one block bench (benches/blocks.toml). `make soak` (outside CI, about three hours
-on eight cores) runs the block soak decks and CI's decks at full length, each once more perturbed, and adds every
+`make block BENCH=NAME CORNER=C` runs one block bench (benches/blocks.toml). `make soak` (outside CI) runs the block soak decks and CI's decks at full length, each once more perturbed, and adds every
 stop and the stop rate to doc/soak.md; PART=blocks or PART=decks runs one part. `make crossings` (outside CI)
-runs each block's shortest bench at the four crossings of supply, temperature and passives (doc/crossings.md);
+runs each block's shortest bench at the five crossings of supply, temperature and passives (doc/crossings.md);
 `make pd-samples` runs pd on the 8 mismatch samples at tt and lists int2's reset error on each.
 CI (`.ci/run`) installs what it uses, builds, runs `make test`, then `signoff run` on every configuration in
-signoff/, prints signoff/pending and fails on SIGNOFF FAIL or ERROR.
+signoff/, prints signoff/pending and the sign-off's wall and CPU times, and fails on SIGNOFF FAIL or ERROR.
 
 ## Tools the project needs
 
@@ -83,8 +82,8 @@ signoff/, prints signoff/pending and fails on SIGNOFF FAIL or ERROR.
   (signoff/ashmod.limits.toml, a byte-equal copy of the lock) at the tt, ss_cold and ff_hot corners and on
   mismatch samples. Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
   everything that fails stands in signoff/pending.
-- ngspice (with the kit's OSDI models), Yosys (with read_slang), Icarus Verilog (the sequencer's RTL for
-  d_cosim, benches/ctrl_cosim.inc), Python 3 with pytest, GNU make.
+- ngspice (with the kit's OSDI models), Yosys (with read_slang), Icarus Verilog (mod runs the sequencer's RTL in
+  d_cosim, benches/ctrl_cosim.inc; pd runs its kit cells), Python 3 with pytest, GNU make.
 
 ## Layout of the project
 

@@ -2,7 +2,7 @@
 
 The locked corners pair slow devices with a low supply, cold and wcs passives, and fast devices with a high
 supply, hot and bcs passives. The supply and temperature ranges allow other pairings, and each block's shortest
-bench is run once at four of them, outside CI:
+bench is run once at five of them, outside CI:
 
 | corner | devices | vdd | temp | res, cap, hbt |
 |---|---|---|---|---|
@@ -10,10 +10,13 @@ bench is run once at four of them, outside CI:
 | x_ff_low | ff | 1.08 V | 105 C | bcs |
 | x_ss_bcs | ss | 1.08 V | -40 C | bcs |
 | x_ff_wcs | ff | 1.32 V | 105 C | wcs |
+| x_ss_high | ss | 1.32 V | -40 C | bcs |
 
 x_ss_cold is the locked ss_cold corner under its crossing name. The other three each move one axis away from a
 locked corner. x_ff_low takes ff_hot to the low supply, and x_ss_bcs and x_ff_wcs swap the passives against the
-devices.
+devices. x_ss_high takes slow devices to the high supply, cold, with bcs passives: the review of the
+short clock chains found the comparator's window narrowest there. It was added with that change, and so far only
+clkgen and cmp have run at it.
 
 ## How the runs are made
 
@@ -111,34 +114,44 @@ the crossings (`make crossings BLOCKS="ota2 int2"`): GBW 0.84 / 0.52 / 0.89 / 0.
 
 ### cmp (cmp_tr)
 
-The decision is done when q toggles, counted from the rise of pc, which follows the fall of p1 (clkgen_tr at the
-same corner). It must come within half of the gap from p1 falling to p2e rising.
+The cmp and clkgen tables come from `make crossings BLOCKS="clkgen cmp"` on the cells of commit 63565ab (the
+comparator with the 2u/0.4u pair and the nine-stage clock generator); tt and ff_hot are `make block` runs of the
+same cells. The decision is done when q toggles, counted from the rise of pc, which follows the fall of p1
+(clkgen_tr at the same corner). It must come before p2e rises, and the plan asks for it within half of the gap.
 
-| figure | limit or target | x_ss_cold | x_ff_low | x_ss_bcs | x_ff_wcs | tt | ff_hot |
-|---|---|---|---|---|---|---|---|
-| wrong decisions of 6 at +-1 mV | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| q held through each precharge | yes | yes | yes | yes | yes | yes | yes |
-| ck -> SR-latch input, worst of 6 (ns) | | 8.10 | 2.99 | 7.41 | 3.28 | 3.84 | 3.03 |
-| ck -> q toggle, worst of 3 (ns) | | 8.74 | 3.32 | 8.03 | 3.54 | 4.23 | 3.28 |
-| decision done after p1 falls / half the gap (ns) | within half the gap | 12.7 / 16.4 | 5.7 / 11.8 | 11.6 / 14.2 | 5.4 / 10.7 | 6.6 / 11.1 | 5.0 / 9.2 |
-| supply current, ck low / ck high (nA) | | 0.25 / 0.014 | 20.3 / 30.7 | 0.25 / 0.014 | 23.1 / 36.4 | 0.52 / 0.39 | 23.1 / 36.4 |
-| kickback peak on inm (mV) | | 2.4 | 2.9 | 2.4 | 3.8 | 3.3 | 3.8 |
+| figure | limit or target | x_ss_cold | x_ff_low | x_ss_bcs | x_ff_wcs | x_ss_high | tt | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| wrong decisions of 6 at +-1 mV | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| q held through each precharge | yes | yes | yes | yes | yes | yes | yes | yes |
+| input time, ck -> outputs split by vdd/10, worst of 6 (ns) | | 2.57 | 1.00 | 2.38 | 1.01 | 2.05 | 1.33 | 0.91 |
+| ck -> SR-latch input, worst of 6 (ns) | | 3.36 | 1.36 | 3.11 | 1.44 | 2.56 | 1.72 | 1.32 |
+| ck -> q toggle, worst of 3 (ns) | | 3.90 | 1.65 | 3.62 | 1.67 | 2.90 | 2.03 | 1.54 |
+| decision done after p1 falls / half the gap (ns) | within half the gap | 7.9 / 12.3 | 4.0 / 8.8 | 7.2 / 10.7 | 3.6 / 8.0 | 4.9 / 6.6 | 4.4 / 8.3 | 3.3 / 6.9 |
+| decision done before p2e rises (ns) | before p2e | 16.8 | 13.6 | 14.2 | 12.4 | 8.4 | 12.2 | 10.6 |
+| supply current, ck low / ck high (nA) | | 0.40 / 0.014 | 22.0 / 30.7 | 0.40 / 0.014 | 24.8 / 36.4 | 0.42 / 0.039 | 0.71 / 0.39 | 24.8 / 36.4 |
+| kickback peak on inm (mV) | | 5.8 | 10.0 | 5.8 | 12.2 | 7.5 | 9.4 | 12.2 |
 
-x_ss_bcs leaves the least margin (2.5 ns). The slow devices keep the comparator slow, while the bcs capacitors
-shorten clkgen's delay chains and with them the gap.
+x_ss_high (ss devices, 1.32 V, -40 C, bcs passives) leaves the least room before p2e, 8.4 ns (10.6 ns at
+ff_hot), because the chains' stages speed up with the supply far more than the comparator does (review of the
+clock change, C1). Only clkgen and cmp ran at x_ss_high. The first comparator (0.3u/1u
+tail, 1u/0.3u pair) with the 22-stage clkgen left 2.5 ns to half the gap at x_ss_bcs (commit a44657d).
 
 ### clkgen (clkgen_tr)
 
-| figure | limit or target | x_ss_cold | x_ff_low | x_ss_bcs | x_ff_wcs | tt | ff_hot |
-|---|---|---|---|---|---|---|---|
-| gap p1 fall -> p2e rise / p2 fall -> p1e rise (ns) | 10 to 50 | 32.7 / 32.5 | 23.5 / 23.3 | 28.3 / 28.1 | 21.4 / 21.3 | 22.1 / 22.0 | 18.4 / 18.3 |
-| lead p1e / p2e (ns) | 3 to 15 | 11.9 / 11.9 | 8.3 / 8.3 | 10.3 / 10.4 | 7.4 / 7.4 | 7.9 / 7.9 | 6.5 / 6.4 |
-| pc rise after p1 fall (ns) | | 4.0 | 2.4 | 3.6 | 1.9 | 2.4 | 1.7 |
-| slowest 20-80 % edge of a node that drives a gate (V/ns) | about 0.1 min | 0.152 | 0.134 | 0.173 | 0.172 | 0.187 | 0.193 |
-| runts / DAC select errors | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| first p1 after en, en just after a rising edge / in a low half (us) | one period (15.625) | 15.62 / 6.82 | 15.62 / 6.81 | 15.62 / 6.82 | 15.62 / 6.81 | 15.62 / 6.82 | 15.62 / 6.81 |
-| supply current running (uA) | 0.3 at tt | 0.065 | 0.238 | 0.060 | 0.301 | 0.075 | 0.293 |
-| supply current, en low, clock held (nA) | | 0.069 | 123 | 0.069 | 146 | 1.31 | 146 |
+| figure | limit or target | x_ss_cold | x_ff_low | x_ss_bcs | x_ff_wcs | x_ss_high | tt | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| gap p1 fall -> p2e rise / p2 fall -> p1e rise (ns) | holds the decision / 2 min | 24.7 / 4.32 | 17.6 / 2.70 | 21.4 / 3.86 | 16.1 / 2.26 | 13.3 / 2.22 | 16.6 / 2.67 | 13.9 / 2.00 |
+| lead p1e / p2e (ns) | 1.5 min | 3.87 / 3.89 | 2.45 / 2.46 | 3.45 / 3.46 | 2.07 / 2.08 | 1.97 / 1.99 | 2.41 / 2.42 | 1.82 / 1.82 |
+| pc rise after p1 fall (ns) | | 3.99 | 2.33 | 3.55 | 1.96 | 2.02 | 2.39 | 1.72 |
+| pc rise before p2e rise (ns) | | 20.7 | 15.3 | 17.8 | 14.1 | 11.3 | 14.2 | 12.1 |
+| slowest 20-80 % edge of a node that drives a gate (V/ns) | about 0.1 min | 0.159 | 0.139 | 0.182 | 0.176 | 0.291 | 0.194 | 0.198 |
+| runts / DAC select errors | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| supply current running (uA) | 0.3 at tt | 0.051 | 0.190 | 0.048 | 0.240 | 0.060 | 0.059 | 0.234 |
+| supply current, en low, clock held (nA) | | 0.064 | 117 | 0.064 | 138 | 0.153 | 1.23 | 138 |
+
+The plan's 10 to 50 ns gaps and 3 to 15 ns leads gave way to the fewest stages that do each job (Design notes,
+clkgen). The first clock generator's figures at the crossings (commit a44657d): gaps 21.3 to 32.7 ns, leads 7.4
+to 11.9 ns, slowest edge 0.134 V/ns at x_ff_low.
 
 ### ashmod_ctrl (ctrl_pd)
 
@@ -168,7 +181,8 @@ No row applies at the crossings, but the figures break down the ff_hot power-dow
 the whole macro (665.6 nA in the CI of 8c96b7d, against the 300 nA stretch row). At ff_hot the sequencer's kit
 cells draw 476 nA with en low and the clock held (ctrl_pd) and clkgen 146 nA (clkgen_tr). ota1 (6.1 nA in the
 design notes), ota2 (4.2 nA), bias (3.1 nA) and cmp with ck low (23 nA) bring the sum to about 658 nA.
-The kit cells alone are above 300 nA. At x_ff_low (1.08 V) the same parts draw 395 and 123 nA. Since these runs the macro runs the sequencer from its own supply behind a header (Design notes, power-down by block); ctrl_pd still measures the sequencer alone on a full supply.
+The kit cells alone are above 300 nA. At x_ff_low (1.08 V) the same parts draw 395 and 123 nA. The sequencer on its own supply behind a header was tried after these runs and withdrawn (Design notes,
+power-down by block); ctrl_pd measures the sequencer alone on a full supply.
 
 ## Not run
 
@@ -178,5 +192,6 @@ The kit cells alone are above 300 nA. At x_ff_low (1.08 V) the same parts draw 3
   soak decks. The sequencer's timing at the crossings is therefore not checked.
 - noise1 (noise_ota1 is a typical row), mismatch samples, and any extracted netlist.
 - ota1_slew at tt and ota1_pd at tt and ff_hot (the design notes give 0.27 / 0.24 V/us and 2.8 / 6.1 nA).
-- The comparator's decision with pc from clkgen itself. The margin above adds two block figures at the same
-  corner.
+- The comparator's decision with pc from clkgen itself at the crossings. The margin above adds two block figures
+  at the same corner. The review of the clock change ran the comparator on clkgen's pc (its cmp_clk bench) at
+  ss devices, 1.32 V, -40 C and bcs, outside these four (Design notes, clkgen).

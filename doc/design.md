@@ -83,6 +83,8 @@ The whole circuit's figure is pd's i_active_ua (the power and start-up bench, R1
 ## Whole circuit (mod and pd)
 
 The top (ip/ashmod.spice) is the sequencer's kit cells and ashmod_core, which holds bias, clkgen, int1, int2 and cmp.
+pd simulates that top. mod simulates ashmod_cosim (benches/ctrl_cosim.inc), the same ashmod_core with the sequencer
+as rtl/ashmod_ctrl.sv in d_cosim, each output through a kit buffer on the macro's vdd (Run time, below).
 benches/mod.sp converts only: supply and references ramp together over 10 us, the clock runs from 15 us, en rises
 10 ns after a rising clock edge, the reset is released on edge 16, valid rises on edge 32 and 128 bits are counted
 after it at vin = vcm + 100 mV (benches/mod_measure.inc, tests/test_mod_measure.py). benches/pd.sp holds the power
@@ -175,20 +177,26 @@ ss_cold (0.633). The block soak was not rerun on these files.
 
 ### Run time
 
-Where mod's time goes (a copy of mod at tt cut at 190 us, seven other runs on the machine, one thread; schematic):
-120 s for 190 us, 0.63 s a simulated us; 9710 time points (2246 rejected by the truncation test) and 35763 Newton
-iterations, 3.35 ms an iteration, 92 % of it loading the devices: 626 MOS, 302 in the analog blocks (206 of them
-in clkgen) and about 320 in the sequencer's 27 kit cells. A period takes about 730 time points: about 150 where the
-100 ns step limit holds in the quiet part of each half, about 570 in the first 60 ns after the two clock edges
-(the kit clock buffer and flops, clkgen's gate sequence and the integrators' switches at 10 to 25 ps steps; the
-delay chains at 0.3 to 0.5 ns steps). So the step limit is not what costs: the same copy with a 500 ns limit took
-114 s; reltol 1e-3 stopped at 46.25 us (the first phase edge after en). With the sequencer as rtl/ashmod_ctrl.sv in
-d_cosim (benches/ctrl_cosim.inc: adc_bridge, Icarus, dac_bridge with 1 ns edges into kit buf_1 cells) the same copy
-took 89.5 s: an iteration costs 2.2 times less, but the bridges near each event double the time points (17828).
-That is a quarter off, not the factor of three that mod's 10 minutes would need. And pd, which keeps the kit
-cells, stopped on a rising clock edge too (soak, tt with en moved), as did clkgen alone with no sequencer, so by
-the architecture's Verification section the stop is to be cured, not bypassed: mod keeps the kit cells. The
-d_cosim view stays in benches/ as the measured alternative; no configured bench reads it.
+Where mod's time went before this landing (a copy of mod at tt cut at 190 us, schematic, one thread a run): about
+780 time points a period once the phases run, 330 of them 10 to 60 ns after the clock edges in clkgen's 22 slow
+stages and about 200 in the first 10 ns (the kit clock buffer, the sequencer's flops, clkgen's latches and
+drivers, the comparator); 3.1 Newton iterations a point, most of each iteration in evaluating the 626 MOS, about
+320 of them in the sequencer's 27 kit cells. Each transition of a slow stage takes about seven points whatever its
+speed, and each fast edge 30 to 70, so what counts is the number of transitions, not their speed.
+
+What we changed, each measured side by side against the mod of commit 82e8659 (Attempts, mod's run time):
+- clkgen with nine slow stages in place of 22 (131 MOS against 208 with four gap stages; 141 with six).
+- mod runs the sequencer as its RTL in d_cosim. The earlier trial of that view doubled the time points because
+  ngspice cuts trtol from 7 to 1 whenever an XSPICE device is in the circuit, unless the variable xtrtol is set;
+  mod sets trtol and xtrtol to 7. The same copy then takes the same time points as with the kit cells and each
+  iteration costs about half. The view had also clocked the RTL twice on some edges (Design failures, whole
+  circuit). pd keeps the kit cells, so the power rows and the sequencer's transistor edges stay in a whole-circuit
+  run, and its soak record covers them.
+- Looser tolerances (trtol 20, reltol 3e-4) and a longer step limit (300 or 500 ns) ran faster still, but mod then
+  stopped (ff_hot at 1257.19 us; 500 ns at 132.194 us), so neither is kept.
+
+The 190 us copy at tt took 77.9 s against 262.6 s for the mod of 82e8659 in the same wave (3.4 times), on the
+four-stage clkgen and the first comparator. RUNTIME_FIGURES
 
 ## ota1, int1, stab1, noise1
 
@@ -388,22 +396,22 @@ is always active in p2. The two DAC steps agree with the coefficients within 0.3
 
 ### cmp (ip/cmp.spice)
 
-- StrongARM with an NMOS input pair of 2u/0.4u and a tail of 0.5u/0.5u, sized for the gap of the short-chain
-  clock generator: the decision must end before p2e rises, 14.2 / 20.7 / 12.1 ns after pc at tt / ss_cold /
-  ff_hot.
-  - At ss_cold the pair sets the speed, not the tail. With the earlier 1u/0.3u pair even a 1u/0.3u tail gave
-    5.4 ns from ck to q; with a 1u/0.3u tail, 0.5u/0.3u gave 9.6 ns, 1u/0.5u 4.56 ns and 2u/0.3u 3.4 ns. L 0.4
-    against 0.3 lowers Vth in this kit (3.90 against 4.30 ns) with no loss of resolution at ff_hot.
-  - The tail is set by the kick offset. During precharge the tail node rises to about 0.5 V, and the tail's pull
-    kicks both inputs through the pair's Cgs. The inputs see unequal impedances (x2 is an OTA output, vcm a 1 kOhm
-    source), so a fast tail turns the kick into an offset: 1u/0.5u and 1u/0.3u tails decided +-0.2 mV wrongly in
-    every ff_hot cycle, and the first cut's 2u/0.13u tail decided every ff_hot cycle from -24 mV on inm. 0.5u/0.5u
-    keeps the offset between 0.02 and 0.05 mV at ff_hot.
-  - A local 50 fF on inm, or on both inputs, lowered the kick on inm from 12.2 to 7.6 mV but broke +-0.05 mV at
-    ff_hot, so it was not kept. No capacitance is added on x2; the pair's gate grows from 0.3 to 0.8 um2, which
-    stab2 carries (its load is the comparator).
-  - The NMOS pair stays: the cmp_pin bench (a PMOS-input StrongARM with the first cut's sizes) was slower at
-    ss_cold, the corner the 0.5 V input was chosen for.
+- StrongARM with an NMOS input pair of 1u/0.3u.
+  - The ss_cold table gives Vth 0.40 V and 6.8 uA/um at Vgs 0.5 V. A PMOS of L 0.3 at Vsg 0.58 V gives 2.6 uA/um.
+  - The cmp_pin bench runs a PMOS-input StrongARM with the same pair and tail sizes on the same stimulus:
+    t_dec 1.75 / 4.02 / 1.21 ns (tt/ss_cold/ff_hot), against 1.87 / 3.61 / 1.56 ns for cmp (both before the
+    wire loads below).
+  - Both resolve +-1 mV. The NMOS pair is kept: it is faster at ss_cold, the corner the 0.5 V input was chosen for.
+- Tail 0.3u/1u, weak on purpose. During precharge the tail node rises to about 0.5 V. A fast tail (2u/0.13u)
+  pulled it down in 0.3 ns, and the kick through Cgs (inm -24 mV, inp -3 mV, because x2 is an OTA output and vcm
+  a 1 kOhm source) decided every ff_hot cycle; see failures.md.
+- The decision must end before p2e rises. With the six-stage gap after p1 it has 14.2 / 20.7 / 12.1 ns from pc
+  (tt / ss_cold / ff_hot) for its 4.2 / 8.7 / 3.3 ns, and 11.3 ns at ss devices, 1.32 V and -40 C (x_ss_high), the
+  narrowest case.
+- A faster comparator (pair 2u/0.4u, tail 0.5u/0.5u: ck to q 2.03 / 3.90 / 1.54 ns, the ff_hot kick offset
+  between 0.02 and 0.05 mV) was built for a four-stage gap and withdrawn after the soak of commit 63565ab stopped
+  mod at ss_cold at 569.7 us, near the decision after a falling clock edge (Design failures, cmp; doc/soak.md).
+  With six gap stages the first comparator fits the gap.
 - The latch outputs reach a NOR SR latch through equal minimum inverters, so both latch nodes have the same load
   in every state.
 - Wire loads on the regenerating and latch nodes (R11): 5 fF on outn and outp, 3 fF on the pair drains di1, di2
@@ -414,30 +422,25 @@ is always active in p2. The two DAC steps agree with the coefficients within 0.3
   rises only once its node is well below mid-rail. With equal inverters s and r rose together to 0.16 V near
   balance at ss_cold (cmp_meta, sr_both_v) and a block soak stopped there (Design failures, cmp); skewed, 0.008 V.
 - cmp_tr prints an input time, t_in_ns: from ck 50 % until |outp - outn| first exceeds a tenth of vdd. Past that
-  split the regeneration outruns a mV change of the input (at tt the split grows from 9.5 to 36 mV between 0.75
-  and 1.15 ns after ck and to 685 mV by 1.53 ns). tests/test_cmp_tr_input_time.py checks it on a stand-in with
-  known split times.
+  split the regeneration outruns a mV change of the input. tests/test_cmp_tr_input_time.py checks it on a
+  stand-in with known split times.
 
-| figure (cmp_tr: ck from sg13g2_buf_1 fed by a 1 ns edge, +-1 mV about vcm, both inputs via 1 kOhm, inp + 0.2 pF; schematic, 1 fF floor; first-cut tail 0.3u/1u and pair 1u/0.3u, then this landing) | tt | ss_cold | ff_hot |
+| figure (cmp_tr: ck from sg13g2_buf_1 fed by a 1 ns edge, +-1 mV about vcm, both inputs via 1 kOhm, inp + 0.2 pF; schematic, 1 fF floor) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| input time, ck 50% -> outputs split by vdd/10, worst of 6 (ns) | 3.01 / 1.33 | 6.69 / 2.57 | 1.98 / 0.91 |
-| decision time, ck 50% -> SR-latch input 50%, worst of 6 (ns) | 3.84 / 1.72 | 8.10 / 3.36 | 3.03 / 1.32 |
-| ck 50% -> q/qb toggle, worst of 6 (ns) | 4.23 / 2.03 | 8.74 / 3.90 | 3.28 / 1.54 |
-| time left before p2e rises with the six-stage gap (clkgen_tr's pc before p2e less ck -> q) (ns) | 9.99 / 12.19 | 11.93 / 16.77 | 8.85 / 10.59 |
-| wrong decisions of 6 (-1, +1, +1, -1, -1, +1 mV) | 0 / 0 | 0 / 0 | 0 / 0 |
-| q held through each precharge | yes / yes | yes / yes | yes / yes |
-| supply current, ck low / ck high after decision (nA) | 0.52, 0.39 / 0.71, 0.39 | 0.25, 0.01 / 0.40, 0.01 | 23.1, 36.4 / 24.8, 36.4 |
-| kickback peak on inm (1 kOhm, no other load) (mV) | 3.3 / 9.4 | 2.4 / 5.8 | 3.8 / 12.2 |
+| input time, ck 50% -> outputs split by vdd/10, worst of 6 (ns) | 3.01 | 6.69 | 1.98 |
+| decision time, ck 50% -> SR-latch input 50%, worst of 6 (ns) | 3.84 | 8.10 | 3.03 |
+| ck 50% -> q/qb toggle, worst of 6 (ns) | 4.23 | 8.74 | 3.28 |
+| time left before p2e rises (clkgen_tr's pc before p2e less ck -> q) (ns) | 9.99 | 11.93 | 8.85 |
+| wrong decisions of 6 (-1, +1, +1, -1, -1, +1 mV) | 0 | 0 | 0 |
+| q held through each precharge | yes | yes | yes |
+| supply current, ck low / ck high after decision (nA) | 0.52 / 0.39 | 0.25 / 0.01 | 23.1 / 36.4 |
+| kickback peak on inm (1 kOhm, no other load) (mV) | 3.3 | 2.4 | 3.8 |
 
-- Resolution (copies of the cmp_tr deck with only the input changed, this landing's cmp): +-0.2, 0.1 and
-  0.05 mV right at ff_hot (+-0.02 mV wrong in every cycle, so the kick offset there lies between 0.02 and
-  0.05 mV; the first cut's between 0.1 and 0.2 mV); +-0.2 mV right at tt and ss_cold, +-0.05 mV wrong at both.
-- cmp_meta (ss_cold, decisions from 1 mV down to 0.1 uV): 3.28 / 3.92 / 4.19 / 4.36 / 4.78 ns at 1 mV / 100 uV /
-  10 uV / 1 uV / 0.1 uV, none undecided, sr_both_v 0.0078 V (the first cut, same day: 7.98 / 8.36 / 8.43 / 10.80
-  / 13.57 ns).
-- cmp_soak at tt (5 ms, phase 0, with the 22-stage clkgen's gap) ran whole: 319 decisions in 319 cycles.
-- pd_blocks: the comparator's power-down share is 0.266 nA at tt and 24.7 nA at ff_hot (0.252 and 23.0 nA with
-  the first cut).
+- Resolution margin: +-0.2 mV is decided correctly at ff_hot and ss_cold. At ff_hot +-0.05 mV gives 3 errors in
+  6, so the kick-induced offset there is between 0.05 and 0.2 mV. This was run on copies of the cmp_tr deck, not
+  a registered bench.
+- cmp_meta (ss_cold, decisions from 1 mV down to 0.1 uV): 7.98 / 8.36 / 8.43 / 10.80 / 13.57 ns at 1 mV /
+  100 uV / 10 uV / 1 uV / 0.1 uV, none undecided.
 - Comparator mismatch offset was not simulated. In this loop it is shaped by both integrators.
 
 ## bias, clkgen, sequencer
@@ -522,14 +525,15 @@ All figures are schematic (kit models, no layout), from the block benches (bench
   comparator and int2 holds its charge through the kick, so the conversion never saw it; the reading did.
 - The strobe stays in the gap after p1. A strobe at the start of p1 would free the gap, but Cs1's recharge then
   moves vcm, the comparator's reference, by 20 to 50 mV during the decision (review R20). A decision that ends
-  after p2 rises would let the DAC select change inside p2 and kick vg1 twice. So the comparator takes its input
-  sooner (cmp, below): ck to q in 2.0 / 3.9 / 1.5 ns leaves 12.2 / 16.8 / 10.6 ns before p2e rises.
+  after p2 rises would let the DAC select change inside p2 and kick vg1 twice. So the gap after p1 keeps six of
+  its eight stages, and the comparator keeps its input and decision inside it: ck to q in 4.2 / 8.7 / 3.3 ns
+  leaves 10.0 / 11.9 / 8.9 ns before p2e rises (cmp, below). The stages cut are the leads' and the gap after p2's.
 - Why six gap stages and not four: the stage current grows with (vdd - Vth) squared, much faster than the
   comparator speeds up. With four stages and the first comparator, ss devices at 1.32 V and -40 C with bcs
   passives left a 6.98 ns window for a 6.8 ns decision at 1 mV, and inputs of 100 uV and below were decided
-  after p2e rose (review of the clock change, C1). With the faster comparator and four stages that corner left
-  4.1 ns at 1 mV and none at 1 uV; with six stages it leaves 8.4 ns at 1 mV and 1.6 ns at 0.1 uV (the review's
-  cmp_clk bench, comparator on pc with q on y).
+  after p2e rose (review of the clock change, C1). With six stages that corner leaves 4.5 ns at 1 mV and 3.3 ns
+  at 0.1 uV (the review's cmp_clk bench, comparator on pc with q on y). The faster comparator tried with four
+  stages left 4.1 ns at 1 mV and none at 1 uV there, and was withdrawn (cmp, below).
 - clkgen_tr (kit buf_1 clock, 1 ns edges; 30 fF on each output besides the cell's wire loads; 1 fF floor on every
   node; `make block BENCH=clkgen_tr CORNER=C`, schematic, the clkgen of this landing):
 

@@ -121,6 +121,19 @@ signoff/ashmod.toml).
   the commit when the soak ended, not when it started: fix, read at the start (the first two records carry a
   correction).
 
+- **The d_cosim view of the sequencer clocked its RTL twice on some clock edges (mod at tt, rst on the 8th edge
+  after en, not the 16th).** The adc_bridge had two thresholds (0.5 and 0.7 V), and a time point inside the band
+  hands Icarus an x: 0 -> x and x -> 1 are each a posedge. Fix: one threshold at vdd/2. Icarus also sees no
+  negedge of an en that starts at 0, so the view holds the logic's en at x until the macro's vdd passes 0.6 V (the
+  x -> 0 edge then resets it, as the kit flops are reset in the supply ramp), and the bridges drive an x as 0 V.
+  With both, mod at tt read rst after 249.99 us and valid after 499.99 us, as with the kit cells.
+- **With trtol 20 and reltol 3e-4, mod at ff_hot stopped at 1257.19 us, within a few ns after a falling clock edge**
+  (a pilot run of mod at the three corners on the four-stage clkgen and the 2u/0.4u comparator; tt and ss_cold ran
+  whole, 0.625 at both, in 9 minutes three at once). The looser truncation test lets the step grow into the lead,
+  p1's fall and the decision. Fix: trtol 7 (with xtrtol 7) and the sign-off's reltol 1e-4 in mod. A copy of mod cut
+  at 190 us with a 500 ns step limit and the same tolerances stopped at 132.194 us, 6.5 ns after a falling edge;
+  the limit stays 100 ns (Attempts, mod's run time).
+
 ## ota1, int1, stab1, noise1
 
 - **ota1 inverted.** First netlist put inp on the pair device whose drain is the mirror diode: inp became the
@@ -270,6 +283,11 @@ signoff/ashmod.toml).
   limiters gated by en and enb, with keepers holding the idle levels while en is low: 1.29 nA at tt, no runt,
   slowest edge 0.175 V/ns (ss_cold). ff_hot is 143 nA, near the first cut's 117 nA, set by the minimum-length
   logic, which this cut did not change.
+- **The four-stage gap after p1 left the first comparator no margin at ss devices, 1.32 V and -40 C with bcs
+  passives** (review of the clock change, C1: the comparator on clkgen's pc with q on y, a review bench). The
+  limiters' current grows with (vdd - Vth) squared while the comparator gains only 13 % from 1.08 to 1.32 V, so
+  the window from pc to p2e shrank to 6.98 ns for a 6.8 ns decision at 1 mV, and inputs of 100 uV and below were
+  decided after p2e rose. Fix: six gap stages: 4.5 ns to spare at 1 mV and 3.3 ns at 0.1 uV at that corner.
 - clkgen, third cut: the limiter stages (10 fF of cap_cmim on each node) ran faster than planned, about 2.2 ns a
   stage: gap 19 ns and lead 4.6 ns at tt with two lead stages, the lead near its 3 ns floor. Fix: a third lead
   stage, its output through one inverter (parity): lead 7.0 / 10.4 / 5.6 ns (tt / ss_cold / ff_hot).

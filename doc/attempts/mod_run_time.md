@@ -34,33 +34,38 @@ the 1 fF floor, trtol 20 had 174 such attempts in 520 us and trtol 20 with relto
 against 25 in 400 us at the default trtol. Larger steps into the clock edges are what make the runs stop; the
 options stay at gear, reltol 1e-4 and the default trtol.
 
-## 4. The clock generator with short chains (this landing)
+## 4. The clock generator with short chains (commit 63565ab)
 
-What: clkgen's slow stages cut from 22 to 7: one for each lead, four for the gap after p1, in which the comparator
-decides, and one for the gap after p2 (Design notes, clkgen). 131 MOS against 208. Figures (schematic, tt, one
-thread a run): a copy of mod cut at 345 us took 332 s against 439 s with the old clkgen, side by side (1.32
-times faster); a copy cut at 190 us took 202 s against 216 s (1.07 times: most of that copy is the supply ramp
-and the clock before enable). Time points a period, 60 to 190 us: 641 against 781. The 10 to 60 ns after the
-edges fell from about 330 points a period to about 140, but the fast edges now fall closer together and the
-first 10 ns after each edge took more. Kept.
+What: clkgen's slow stages cut from 22 to 9: one for each lead, six for the gap after p1, in which the comparator
+decides, and one for the gap after p2 (Design notes, clkgen). A first cut had four gap stages (7 in all); the
+review of the change asked for six (review table, C1). Figures (schematic, tt, one thread a run, the four-stage
+cut): a copy of mod cut at 345 us took 332 s against 439 s with the old clkgen, side by side (1.32 times); a copy
+cut at 190 us took 202 s against 216 s (1.07 times, because most of that copy is the supply ramp and the clock
+before enable). Time points a period, 60 to 190 us: 641 against 781. The 10 to 60 ns after the edges fell from
+about 330 points a period to about 140, but the fast edges now fall closer together and the first 10 ns after
+each edge took more. On clkgen_tr the six-stage cell takes 1252 points a period at tt against 1230 for the
+four-stage one. Kept.
 
-## 5. Looser tolerances on the guarded decks (this landing)
+## 5. Looser tolerances on the guarded decks (commit 63565ab)
 
 What: trtol 20 and reltol 3e-4, alone and together, on the decks with the clock guard and the 1 fF floor.
 Figures, copies of mod at tt cut at 190 us, run side by side on one machine (seconds of wall time with four to
 seven other runs going): on the old circuit 216 s at the defaults, 185 s with trtol 20, 189 s with reltol 3e-4,
 153 s with both (1.41 times); on the short-chain clkgen 202 s at the defaults and 132 s with both (1.54 times),
-641 against 351 time points a period. Set in mod alone (pd, stab and noise keep the sign-off's reltol 1e-4).
-Kept if the soak stays clean (doc/soak.md).
+641 against 351 time points a period. With the d_cosim sequencer (attempt 7) the cut copy took 64.4 s against
+77.9 s at the defaults. Why it fails: whole runs of mod at the three corners with both (four-stage clkgen, the
+2u/0.4u comparator, d_cosim) ran 9 minutes at tt and ss_cold, three at once, but ff_hot stopped at 1257.19 us,
+within a few ns after a falling clock edge (Design failures, whole circuit). Withdrawn: mod keeps trtol 7 and
+reltol 1e-4.
 
-## 6. A longer step limit with the looser tolerances (this landing)
+## 6. A longer step limit with the looser tolerances (commit 63565ab)
 
 What: tmax 300 ns and 500 ns in place of 100 ns, with trtol 20 and reltol 3e-4, on the short-chain clkgen.
 Figures (the same 190 us copy): 300 ns, 121 s against 132 s (1.08 times), whole; 500 ns, stopped at 132.194 us,
 6.5 ns after a falling clock edge, where the comparator decides. Why it fails: little gain for 300 ns, and the
 longer limit lets the step grow into the decision. Withdrawn: the limit stays 100 ns.
 
-## 7. The sequencer as its RTL in d_cosim, without XSPICE's trtol cut (this landing)
+## 7. The sequencer as its RTL in d_cosim, without XSPICE's trtol cut (commit 63565ab)
 
 What: mod runs rtl/ashmod_ctrl.sv in d_cosim (benches/ctrl_cosim.inc) in place of the 27 kit cells. The doubled
 time points of attempt 2 came from ngspice itself: with any XSPICE A device in a circuit it cuts trtol from 7 to
