@@ -222,12 +222,13 @@ Design notes and Design failures (doc/) hold the longer stories.
    * - C2
      - the plan's budget "the comparator resolves 1 mV within half a gap at ss_cold" failed with four stages (8.49
        ns against 8.30 ns)
-     - The budget that matters is the decision before p2e rises, which C1's fix leaves at 8.9 ns or more at every
-       corner and crossing; half the gap is kept as a target and missed at ss_cold.
-     - clkgen_tr and cmp_tr at the crossings: decision done 12.7 ns after p1 falls against a half gap of 12.3 ns
-       at x_ss_cold, 11.6 against 10.7 ns at x_ss_bcs: the half-gap budget is missed by 0.4 and 0.9 ns, while
-       the decision ends 11.9 and 10.2 ns before p2e rises.
-     - fixed
+     - The budget is restated in the design notes (clkgen) as the review proposed: 1 mV decided at least 2 ns,
+       and 0.1 uV before, p2e rises at every corner and crossing. Half the gap is missed, and listed as such.
+     - clkgen_tr and cmp_tr: the decision ends 8.9 ns or more before p2e at the locked corners and 4.4 ns at
+       x_ss_high; done 12.7 ns after p1 falls against a half gap of 12.3 ns at ss_cold (11.6 against 10.7 ns at
+       x_ss_bcs, 8.9 against 6.6 ns at x_ss_high); the review's cmp_clk at x_ss_high: 0.1 uV decided 3.3 ns
+       before p2e.
+     - handled; the half-gap budget open (signoff/pending, cmp_half_gap)
    * - C3
      - the plan's 10 to 50 ns gaps and 3 to 15 ns leads no longer hold (gap after p2 2.0 ns and lead 1.8 ns at
        ff_hot); no electrical failure found

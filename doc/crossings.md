@@ -114,27 +114,30 @@ the crossings (`make crossings BLOCKS="ota2 int2"`): GBW 0.84 / 0.52 / 0.89 / 0.
 
 ### cmp (cmp_tr)
 
-The cmp and clkgen tables come from `make crossings BLOCKS="clkgen cmp"` on the cells of commit 63565ab (the
-comparator with the 2u/0.4u pair and the nine-stage clock generator); tt and ff_hot are `make block` runs of the
-same cells. The decision is done when q toggles, counted from the rise of pc, which follows the fall of p1
-(clkgen_tr at the same corner). It must come before p2e rises, and the plan asks for it within half of the gap.
+The cmp and clkgen tables come from `make crossings` on the cells of commit b054299 (the first comparator and the
+nine-stage clock generator; clkgen's runs were made on 63565ab, whose clkgen is the same); tt and ff_hot are
+`make block` runs of the same cells. The decision is done when q toggles, counted from the rise of pc, which
+follows the fall of p1 (clkgen_tr at the same corner). It must come at least 2 ns before p2e rises.
 
 | figure | limit or target | x_ss_cold | x_ff_low | x_ss_bcs | x_ff_wcs | x_ss_high | tt | ff_hot |
 |---|---|---|---|---|---|---|---|---|
 | wrong decisions of 6 at +-1 mV | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | q held through each precharge | yes | yes | yes | yes | yes | yes | yes | yes |
-| input time, ck -> outputs split by vdd/10, worst of 6 (ns) | | 2.57 | 1.00 | 2.38 | 1.01 | 2.05 | 1.33 | 0.91 |
-| ck -> SR-latch input, worst of 6 (ns) | | 3.36 | 1.36 | 3.11 | 1.44 | 2.56 | 1.72 | 1.32 |
-| ck -> q toggle, worst of 3 (ns) | | 3.90 | 1.65 | 3.62 | 1.67 | 2.90 | 2.03 | 1.54 |
-| decision done after p1 falls / half the gap (ns) | within half the gap | 7.9 / 12.3 | 4.0 / 8.8 | 7.2 / 10.7 | 3.6 / 8.0 | 4.9 / 6.6 | 4.4 / 8.3 | 3.3 / 6.9 |
-| decision done before p2e rises (ns) | before p2e | 16.8 | 13.6 | 14.2 | 12.4 | 8.4 | 12.2 | 10.6 |
-| supply current, ck low / ck high (nA) | | 0.40 / 0.014 | 22.0 / 30.7 | 0.40 / 0.014 | 24.8 / 36.4 | 0.42 / 0.039 | 0.71 / 0.39 | 24.8 / 36.4 |
-| kickback peak on inm (mV) | | 5.8 | 10.0 | 5.8 | 12.2 | 7.5 | 9.4 | 12.2 |
+| input time, ck -> outputs split by vdd/10, worst of 6 (ns) | | 6.69 | 2.18 | 6.10 | 2.15 | 5.27 | 3.01 | 1.98 |
+| ck -> SR-latch input, worst of 6 (ns) | | 8.10 | 2.99 | 7.41 | 3.28 | 6.46 | 3.84 | 3.03 |
+| ck -> q toggle, worst of 6 (ns) | | 8.74 | 3.32 | 8.03 | 3.54 | 6.87 | 4.23 | 3.28 |
+| decision done before p2e rises (ns) | at least 2 | 11.9 | 12.0 | 9.8 | 10.6 | 4.4 | 10.0 | 8.9 |
+| decision done after p1 falls / half the gap (ns) | | 12.7 / 12.3 | 5.7 / 8.8 | 11.6 / 10.7 | 5.5 / 8.0 | 8.9 / 6.6 | 6.6 / 8.3 | 5.0 / 6.9 |
+| supply current, ck low / ck high (nA) | | 0.25 / 0.014 | 20.3 / 30.7 | 0.25 / 0.014 | 23.1 / 36.4 | 0.27 / 0.039 | 0.52 / 0.39 | 23.1 / 36.4 |
+| kickback peak on inm (mV) | | 2.4 | 2.9 | 2.4 | 3.8 | 3.4 | 3.3 | 3.8 |
 
-x_ss_high (ss devices, 1.32 V, -40 C, bcs passives) leaves the least room before p2e, 8.4 ns (10.6 ns at
-ff_hot), because the chains' stages speed up with the supply far more than the comparator does (review of the
-clock change, C1). Only clkgen and cmp ran at x_ss_high. The first comparator (0.3u/1u
-tail, 1u/0.3u pair) with the 22-stage clkgen left 2.5 ns to half the gap at x_ss_bcs (commit a44657d).
+x_ss_high (ss devices, 1.32 V, -40 C, bcs passives) leaves the least room before p2e, 4.4 ns, because the
+chains' stages speed up with the supply far more than the comparator does (review of the clock change, C1).
+With the review's cmp_clk bench (comparator on clkgen's pc, q on y) that corner leaves 4.5 ns at 1 mV and 3.3 ns
+at 0.1 uV. The plan's target of a decision within half the gap is missed by 0.4 ns at x_ss_cold, 0.9 ns at
+x_ss_bcs and 2.3 ns at x_ss_high; the 22-stage clkgen met it with 2.5 ns to spare at x_ss_bcs (commit a44657d).
+Only clkgen and cmp ran at x_ss_high. A faster comparator (2u/0.4u pair, 0.5u/0.5u tail: ck to q 3.90 ns at
+x_ss_cold, 2.90 ns at x_ss_high, commit 63565ab) was withdrawn after a soak stop (Design notes, cmp).
 
 ### clkgen (clkgen_tr)
 

@@ -196,7 +196,9 @@ What we changed, each measured side by side against the mod of commit 82e8659 (A
   stopped (ff_hot at 1257.19 us; 500 ns at 132.194 us), so neither is kept.
 
 The 190 us copy at tt took 77.9 s against 262.6 s for the mod of 82e8659 in the same wave (3.4 times), on the
-four-stage clkgen and the first comparator. RUNTIME_FIGURES
+four-stage clkgen and the first comparator. A whole mod at tt took 835 CPU-seconds (13.9 minutes) on the kept
+circuit (commit b054299) against 2804 (46.7 minutes) for the mod of 82e8659, 3.4 times, each run by `signoff sim`
+under /usr/bin/time with five to ten other runs on the machine. CI_RUNTIME
 
 ## ota1, int1, stab1, noise1
 
@@ -528,6 +530,10 @@ All figures are schematic (kit models, no layout), from the block benches (bench
   after p2 rises would let the DAC select change inside p2 and kick vg1 twice. So the gap after p1 keeps six of
   its eight stages, and the comparator keeps its input and decision inside it: ck to q in 4.2 / 8.7 / 3.3 ns
   leaves 10.0 / 11.9 / 8.9 ns before p2e rises (cmp, below). The stages cut are the leads' and the gap after p2's.
+- The plan asked the comparator to resolve 1 mV within half the gap at ss_cold. With six stages it resolves 1 mV
+  12.7 ns after p1 falls against a half gap of 12.3 ns. What the gap must hold is the decision before p2e rises,
+  so we budget that instead, as the review of the change proposed: 1 mV decided at least 2 ns before p2e rises,
+  and 0.1 uV before it, at every corner and crossing (4.4 ns and 3.3 ns at x_ss_high, the narrowest).
 - Why six gap stages and not four: the stage current grows with (vdd - Vth) squared, much faster than the
   comparator speeds up. With four stages and the first comparator, ss devices at 1.32 V and -40 C with bcs
   passives left a 6.98 ns window for a 6.8 ns decision at 1 mV, and inputs of 100 uV and below were decided

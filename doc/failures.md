@@ -218,6 +218,14 @@ signoff/ashmod.toml).
   both started to rise into the SR latch within that step (cmp_meta: both reach 0.16 V together near balance at
   ss_cold). A rerun from 215.5 us with breakpoints every 100 or 250 ps in that decision passed the site. Fix: skewed
   inverters (s, r rise only from a node well below mid-rail): sr_both_v 0.008 V.
+- **A faster comparator stopped mod at ss_cold (soak of commit 63565ab: 569.7 us, near the decision after the
+  falling clock edge at 569.6875 us; the printed time has four digits).** The comparator had a 2u/0.4u pair and a
+  0.5u/0.5u tail (ck to q 3.90 ns at ss_cold against 8.74 ns), sized for a four-stage gap. The nine mismatch runs
+  at tt of the same soak ran whole, and the soak was stopped by hand after this stop. A pilot of the same
+  comparator with trtol 20 had stopped at ff_hot too, just after a falling edge. Cause not proven: the stronger
+  tail discharges outn and outp about twice as fast, which is where earlier decision stops sat (the sequencer's
+  own supply, below). Fix: the first comparator, with six gap stages to hold its decision (review of the clock
+  change, C1).
 
 ## bias, clkgen, sequencer
 

@@ -2,6 +2,21 @@
 
 Written by scripts/soak.py (`make soak`); the newest soak comes first.
 
+## Soak of commit 63565ab (decks, stopped early; notes only)
+
+The short-chain clkgen (six gap stages), the faster comparator (2u/0.4u pair, 0.5u/0.5u tail) and mod's
+sequencer in d_cosim, at trtol 7. Stopped by hand after 38 minutes, once mod at ss_cold had stopped, so
+scripts/soak.py wrote no record line; the figures come from the run folders.
+- The samples job (nominal tt and 8 samples, nine at once): all whole, ones density 0.625 on eight and 0.633 on
+  sample 7, 19 to 20 minutes a run with four other runs on the machine.
+- mod at ss_cold stopped at 569.7 us, near the falling clock edge at 569.6875 us (the decision after p1).
+- pd at ff_hot whole (659.9 nA in power-down, i_active 4.99 uA, vint_err 0.57 mV); pd at ss_cold with en moved
+  3 ns whole (2.97 nA, 3.73 uA, 0.30 mV).
+- mod at tt, ff_hot and the moved copies were stopped by hand after 17 minutes, unfinished; the other pd runs
+  and the moved samples job had not finished or not started.
+
+The comparator was withdrawn (Design failures, cmp).
+
 ## Soaks of commits fcb8402 and 580437e (decks, stopped early; notes only)
 
 These soaks were stopped by hand once their stops had shown what they needed to, so scripts/soak.py wrote no

@@ -76,8 +76,18 @@ cells (15556 against 15676) in 103 s; with the short-chain clkgen (today's compa
 default tolerances and 64.4 s with trtol 20 and reltol 3e-4, against 262.6 s for today's mod in the same wave
 (3.37 and 4.08 times). Kept.
 
+## 8. Milder step control (commit 63565ab's circuit, copies only)
+
+What: reltol 2e-4 (trtol 7), and separately a 300 ns step limit, on the circuit of 63565ab (six gap stages, the
+faster comparator that was later withdrawn, d_cosim). Figures, the 190 us copy at tt, three side by side (CPU
+seconds, since the machine was oversubscribed): 78.8 s at trtol 7 and reltol 1e-4, 66.8 s with reltol 2e-4 (1.18 times; 545 against 658 time points a period),
+68.7 s with the 300 ns limit (1.15 times; 575 points a period). Not kept: no soak of either ran in this landing,
+and the looser settings of attempts 5 and 6 stopped mod. They are the next step, each with its own soak.
+
 ## What is left
 
-Each fast edge costs 30 to 70 time points, and about 360 remain a period with the looser tolerances: the clock
-edge, the phases, the comparator's decision and the integrators' switches. The 100 ns step limit holds about 150
-of them in the quiet halves.
+About 650 time points a period remain at the kept tolerances (360 with the looser ones of attempt 5). Each fast
+edge costs 30 to 70 of them: the clock edge, the phases, the comparator's decision and the integrators' switches.
+The 100 ns step limit holds about 150 in the quiet halves. Of the devices that every iteration evaluates, clkgen
+is now the largest group (141 of about 270 MOS). Next: the milder step control of attempt 8 with a soak, and a
+clock generator with fewer devices.
