@@ -18,7 +18,8 @@ period; the edges cost the rest. A longer limit also lets the step grow larger i
 
 What: rtl/ashmod_ctrl.sv in Icarus through d_cosim, bridges with 1 ns edges into kit buffer cells, in place of
 the 27 kit cells. Figure: the same 190 us copy took 89.5 s against 120 s (a quarter less): an iteration costs 2.2
-times less, but the bridges near each event double the time points (17828 against 9710). Why it fails: a quarter
+times less, but the time points doubled (17828 against 9710; the cause, found later, is ngspice's trtol cut
+for XSPICE devices, attempt 7). Why it fails: a quarter
 is not a factor of 3.5; and by the architecture (Verification), the kit-cell stop had to be cured, not bypassed,
 since pd, which keeps the kit cells, stopped too.
 
@@ -71,8 +72,11 @@ What: mod runs rtl/ashmod_ctrl.sv in d_cosim (benches/ctrl_cosim.inc) in place o
 time points of attempt 2 came from ngspice itself: with any XSPICE A device in a circuit it cuts trtol from 7 to
 1 ('Reducing trtol to 1 for xspice A devices' in the log) unless the variable xtrtol is set. mod sets xtrtol
 with trtol. The earlier view also clocked the RTL twice on some clock edges (Design failures, whole circuit).
-Figures (the 190 us copy at tt, side by side): the cosim view at trtol 7 took the same time points as the kit
-cells (15556 against 15676) in 103 s; with the short-chain clkgen (today's comparator), 77.9 s at the
+Figures (the 190 us copy at tt, side by side, old clkgen): the cosim view at trtol 7 took the same time points
+as the kit cells (13409 against 13431) in 94.7 against 253.5 CPU-seconds (2.68 times); whole runs at tt, 1210
+against 3014 CPU-seconds (2.49 times), both rst on edge 16, valid on edge 32, 80 of 128 ones, every bs edge on
+the kit cells' clock edge within 0.27 ns (these with 0.2 ns bridge edges; the kept view has 1 ns edges, about
+1 % more time points a period). With the short-chain clkgen (the first comparator), 77.9 s at the
 default tolerances and 64.4 s with trtol 20 and reltol 3e-4, against 262.6 s for today's mod in the same wave
 (3.37 and 4.08 times). Kept.
 
