@@ -2,6 +2,51 @@
 
 Written by scripts/soak.py (`make soak`); the newest soak comes first.
 
+## Soak of commit b054299 (decks)
+
+Run by `scripts/soak.py` on 2026-12-26, one ngspice thread a run, 8 at once, step limit as each deck sets; 30 runs, 64.24 simulated ms, 1 stops, 0 runs that ended in another error. Stop rate 0.016 per simulated ms, 95 % upper bound 0.074 per ms. Wall time 67 min.
+
+| job | run | perturbation | seed | reached (ms) | result | stop site | wall (min) |
+|---|---|---|---|---|---|---|---|
+| mod_ff_hot | ff_hot | - | - | 2.547 | whole |  | 15.8 |
+| mod_ff_hot_moved | ff_hot_shift_3n | shift 3n | - | 2.547 | whole |  | 14.9 |
+| mod_samples | tt | - | - | 2.547 | whole |  | 20.5 |
+| mod_samples | tt_sample_1 | - | - | 2.547 | whole |  | 20.1 |
+| mod_samples | tt_sample_2 | - | - | 2.547 | whole |  | 19.5 |
+| mod_samples | tt_sample_3 | - | - | 2.547 | whole |  | 20.1 |
+| mod_samples | tt_sample_4 | - | - | 2.547 | whole |  | 20.5 |
+| mod_samples | tt_sample_5 | - | - | 2.547 | whole |  | 19.7 |
+| mod_samples | tt_sample_6 | - | - | 2.547 | whole |  | 19.6 |
+| mod_samples | tt_sample_7 | - | - | 2.547 | whole |  | 20.4 |
+| mod_samples | tt_sample_8 | - | - | 2.547 | whole |  | 20.4 |
+| mod_samples_moved | tt_shift_3n | shift 3n | 2 | 2.547 | whole |  | 17.5 |
+| mod_samples_moved | tt_shift_3n_sample_20001 | shift 3n | 2 | 2.547 | whole |  | 17.5 |
+| mod_samples_moved | tt_shift_3n_sample_20002 | shift 3n | 2 | 2.547 | whole |  | 17.2 |
+| mod_samples_moved | tt_shift_3n_sample_20003 | shift 3n | 2 | 2.547 | whole |  | 17.2 |
+| mod_samples_moved | tt_shift_3n_sample_20004 | shift 3n | 2 | 2.547 | whole |  | 17.3 |
+| mod_samples_moved | tt_shift_3n_sample_20005 | shift 3n | 2 | 2.547 | whole |  | 17.8 |
+| mod_samples_moved | tt_shift_3n_sample_20006 | shift 3n | 2 | 2.547 | whole |  | 17.7 |
+| mod_samples_moved | tt_shift_3n_sample_20007 | shift 3n | 2 | 2.547 | whole |  | 17.7 |
+| mod_samples_moved | tt_shift_3n_sample_20008 | shift 3n | 2 | 2.547 | whole |  | 17.7 |
+| mod_ss_cold | ss_cold | - | - | 2.547 | whole |  | 15.9 |
+| mod_ss_cold_moved | ss_cold_shift_3n | shift 3n | - | 2.547 | whole |  | 16.2 |
+| mod_tt | tt | - | - | 2.547 | whole |  | 14.9 |
+| mod_tt_moved | tt_shift_3n | shift 3n | - | 2.547 | whole |  | 15.3 |
+| pd_ff_hot | ff_hot | - | - | 0.540 | whole |  | 8.6 |
+| pd_ff_hot_moved | ff_hot_shift_3n | shift 3n | - | 0.540 | whole |  | 8.8 |
+| pd_ss_cold | ss_cold | - | - | 0.540 | whole |  | 9.7 |
+| pd_ss_cold_moved | ss_cold_shift_3n | shift 3n | - | 0.402 | stopped | +8.5 ns from the falling clock edge at 401.562 us; fastest: v(xdut.xctrl.x_38_.clkpos) 18 V/ns, v(n.xdut.xctrl.x_38_.xp4.nsg13_lv_pmos#gp) 18 V/ns, v(n.xdut.xctrl.x_38_.xp11.nsg13_lv_pmos#gp) 18 V/ns, v(n.xdut.xctrl.x_38_.xn5.nsg13_lv_nmos#gp) 18 V/ns, v(n.xdut.xctrl.x_38_.xn9.nsg13_lv_nmos#gp) 18 V/ns | 7.0 |
+| pd_tt | tt | - | - | 0.540 | whole |  | 9.0 |
+| pd_tt_moved | tt_shift_3n | shift 3n | - | 0.540 | whole |  | 9.2 |
+
+Note to the line above: the stop is pd at ss_cold with en moved 3 ns, with the kit-cell sequencer. A probe copy
+of that run (all nodes saved from 401.27 us) stopped again at 401.571 us, 8.8 ns after the falling clock edge:
+g1_1, the first stage of clkgen's gap chain, was rising through 0.45 to 0.58 V at 0.21 V/ns, past the threshold
+of the minimum inverter that makes p1d for pc, and the steps had grown to 0.6 ns; pc and the comparator had not
+moved yet. The fastest nodes listed above are the falling clock edge itself, 8.5 ns earlier. Every deck as CI
+runs it (mod at the three corners and the 9 samples job, pd at the three corners) ran whole. The wall times are
+those of runs sharing the eight cores with one to three other runs.
+
 ## Soak of commit 63565ab (decks, stopped early; notes only)
 
 The short-chain clkgen (six gap stages), the faster comparator (2u/0.4u pair, 0.5u/0.5u tail) and mod's
