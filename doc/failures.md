@@ -300,10 +300,8 @@ signoff/ashmod.toml).
   stop in 30 runs, every deck as CI runs it whole).** A probe copy stopped at the same time, 8.8 ns after the
   falling clock edge, while g1_1 (the gap chain's first stage) rose at 0.21 V/ns through the threshold of the
   minimum inverter that makes p1d for pc, with the steps grown to 0.6 ns. The 22-stage clkgen had the same path
-  but its lead chain was still ramping beside it, which held the steps short. Not fixed in this landing: a slow
-  stage's output drives only a switch pair of the next stage and the inverter, and p1d's inverter is the one gate
-  on such a node that switches the strobe. Next: take p1d from the sharpened d1 side or give the window a step
-  guard, each with a soak.
+  but its three-stage lead chain was still ramping beside it, which may have held the steps short (not checked).
+  Not fixed in this landing. Next: p1d from a sharpened node, or a step guard over that window, each with a soak.
 - clkgen, third cut: the limiter stages (10 fF of cap_cmim on each node) ran faster than planned, about 2.2 ns a
   stage: gap 19 ns and lead 4.6 ns at tt with two lead stages, the lead near its 3 ns floor. Fix: a third lead
   stage, its output through one inverter (parity): lead 7.0 / 10.4 / 5.6 ns (tt / ss_cold / ff_hot).
