@@ -145,8 +145,9 @@ Design notes and Design failures (doc/) hold the longer stories.
    * - R18
      - 14 long runs on 8 cores make two waves; 12 min a run leaves CI over 30 min
      - mod aimed at <= 10 min a run with eight at once; measured and recorded where it is more.
-     - CI on 8c96b7d: eleven whole mod runs of 35.2 to 38.9 min in two waves, pd 7.1 to 7.8 min, CI 72.2 min.
-     - open: not met (pending, mod_run_time, with three recorded attempts)
+     - CI of ab79f66: eleven whole mod runs of 16.3 to 17.1 min in two waves, pd 10.0 to 10.5 min, the sign-off
+       1995 s (CI on 8c96b7d: 35.2 to 38.9 min, 72.2 min).
+     - open: not met (pending, mod_run_time, with eight recorded attempts)
    * - R19
      - 24 runs of 1 ms bound the stop rate only at 0.125 a ms, on decks that CI does not run
      - The soak runs CI's own decks (mod at 3 corners and 8 samples, pd at 3 corners) at full length plus a
@@ -171,14 +172,18 @@ Design notes and Design failures (doc/) hold the longer stories.
      - The clock chains shortened, the sequencer as its RTL in d_cosim in mod with xtrtol set (ngspice otherwise
        cuts trtol to 1 with any XSPICE device), each attempt measured side by side (Attempts, mod's run time). CI
        prints the sign-off's wall and CPU times.
-     - CIFIG_R21
-     - STATUS_R21
+     - CI of ab79f66 on a clean clone: the sign-off 1995 s and 215 CPU-minutes (CI of 25f4f10: 4067 s, about 420);
+       mod 16.3 to 17.1 min a run with eight at once (32 to 35), pd 10.0 to 10.5 min; a whole mod at tt 835
+       against 2804 CPU-seconds (Attempts, mod's run time).
+     - open: 215 of 200 CPU-minutes and 33 of 30 minutes (pending, mod_run_time)
    * - R22
      - a change to what mod or pd simulates can bring stops that only a soak shows
      - `make soak PART=decks` ran on the changed decks (commit 63565ab) before CI; looser tolerances, which stopped
        a pilot run of mod at ff_hot, were withdrawn before the soak.
-     - SOAKFIG_R22
-     - STATUS_R22
+     - Soak of b054299 (doc/soak.md): 30 runs, 64.2 simulated ms, 1 stop (pd at ss_cold with en moved 3 ns,
+       401.571 us, clkgen's g1_1 ramping through p1d's inverter); every deck as CI runs it whole. The soak of
+       63565ab, with the faster comparator, stopped mod at ss_cold and was ended early.
+     - open: one stop (pending, soak_stop_pd_ss_cold_moved)
    * - R23
      - the DAC step kicks vg1 and x1 by up to -0.37 V at the start of p2; settling is slew-limited
      - Belongs to the model (int1's settling from a transient with the real DAC steps) and the int1 sine and

@@ -8,18 +8,18 @@ configurations that listed the same cells and benches; their run folders were no
 
 ## Margins at the locked rows
 
-From CI of commit 25f4f10 (`signoff run signoff/ashmod.toml` on a clean clone, schematic, kit models, 1 fF floor
+From CI of commit ab79f66 (`signoff run signoff/ashmod.toml` on a clean clone, schematic, kit models, 1 fF floor
 on every node). The margin is the distance from the worst figure to the limit.
 
 | row | limit | tt | ss_cold | ff_hot | worst | margin |
 |---|---|---|---|---|---|---|
 | ones_density (and _tt) | 0.605 to 0.645 | 0.625 | 0.633 | 0.625 | 0.633 (ss_cold) | 0.012 (1.5 counts of 128) |
-| ones_density_mismatch, 8 samples at tt | 0.605 to 0.645 | 0.625 to 0.633 | | | 0.633 (samples 2, 4, 5) | 0.012 |
-| i_active (uA) | at most 10 | 3.93 | | | 3.93 | 6.07 uA |
-| i_powerdown (nA) | at most 30 | 8.68 | | | 8.68 | 21.3 nA |
-| i_powerdown_hot, stretch (nA) | at most 300 | | | 665.6 | 665.6 | missed by 365.6 nA |
+| ones_density_mismatch, 8 samples at tt | 0.605 to 0.645 | 0.625 on all 8 | | | 0.625 | 0.020 |
+| i_active (uA) | at most 10 | 3.90 | | | 3.90 | 6.10 uA |
+| i_powerdown (nA) | at most 30 | 8.61 | | | 8.61 | 21.4 nA |
+| i_powerdown_hot, stretch (nA) | at most 300 | | | 658.2 | 658.2 | missed by 358.2 nA |
 | bias_settle (%) | at most 2 | 0 | 0.00004 | 0.00004 | 0.00004 | 2 % |
-| int_settle (mV) | at most 5 | 0.030 | 0.228 | 0.102 | 0.228 | 4.77 mV (corners only; 0.54 to 5.50 mV on the 8 samples with ota2's offset, R14) |
+| int_settle (mV) | at most 5 | 0.395 | 0.300 | 0.571 | 0.571 (ff_hot) | 4.43 mV (corners only; 0.54 to 5.50 mV on the 8 samples with ota2's offset, R14, on the circuit of 25f4f10) |
 | pm_int1 (deg) | at least 55 | 70.2 | 82.2 | 67.3 | 67.3 | 12.3 deg |
 | pm_int1_hold (deg) | at least 45 | 77.4 | 80.1 | 74.5 | 74.5 | 29.5 deg |
 | pm_int2 (deg) | at least 45 | 97.2 | 109.8 | 90.3 | 90.3 | 45.3 deg |
@@ -173,7 +173,8 @@ skipped breakpoint); the decks soak of mod and pd at the corners (commit 4bb0f60
 stop, the same kind). With the clock guard and the 1 fF floor (commit 7fba15e), the perturbed copies of CI's decks
 (mod at the three corners and pd at the three corners with en moved 3 ns, mod's 8 samples drawn with seed 2, and
 the nominal): 15 runs, 32.2 simulated ms, no stop (95 % bound 0.093 a ms); ones density 0.625 on all but mod at
-ss_cold (0.633). The block soak was not rerun on these files.
+ss_cold (0.633). The block soak was not rerun on these files. The soak of b054299 (short clock chains, mod's sequencer in d_cosim) ran 30 runs and
+64.2 simulated ms with one stop, pd at ss_cold with en moved 3 ns (doc/soak.md, Design failures, clkgen).
 
 ### Run time
 
@@ -198,7 +199,10 @@ What we changed, each measured side by side against the mod of commit 82e8659 (A
 The 190 us copy at tt took 77.9 s against 262.6 s for the mod of 82e8659 in the same wave (3.4 times), on the
 four-stage clkgen and the first comparator. A whole mod at tt took 835 CPU-seconds (13.9 minutes) on the kept
 circuit (commit b054299) against 2804 (46.7 minutes) for the mod of 82e8659, 3.4 times, each run by `signoff sim`
-under /usr/bin/time with five to ten other runs on the machine. CI_RUNTIME
+under /usr/bin/time with five to ten other runs on the machine. In CI of ab79f66 (eight at once, nothing else
+on the machine) a mod run took 16.3 to 17.1 minutes against 32 to 35 in CI of 25f4f10, pd 10.0 to 10.5 minutes,
+and the sign-off 1995 s and 215 CPU-minutes: each run is slower with eight at once than the CPU-seconds above
+suggest. The 10-minute aim and the 200 CPU-minutes are not met yet (signoff/pending, mod_run_time).
 
 ## ota1, int1, stab1, noise1
 

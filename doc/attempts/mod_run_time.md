@@ -1,10 +1,11 @@
 # Attempts: mod's run time (aim 10 minutes a run with eight at once; CI at most 30 minutes)
 
-Best figure so far: 34.8 to 36.0 minutes a whole mod run with eight at once, CI 47.9 minutes with three of its
-eleven mod runs stopped early (CI of dd7366f, schematic). With every run whole, eleven mod runs of 35 minutes on
-eight cores take two waves: about 70 minutes of sign-off. The aim needs mod about 3.5 times faster.
+Best figure so far: 16.3 to 17.1 minutes a whole mod run with eight at once, the sign-off 1995 s and 215
+CPU-minutes (CI of ab79f66, schematic: the short clock chains and the d_cosim sequencer of attempts 4 and 7).
+Before them: 32 to 35 minutes a run, CI 67.8 minutes and about 420 CPU-minutes (CI of 25f4f10). The aim needs
+mod about 1.7 times faster again.
 
-Where the time goes (Design notes, whole circuit, run time): 3.35 ms a Newton iteration, 92 % of it evaluating
+Where the time went before attempts 4 to 8 (Design notes, whole circuit, run time): 3.35 ms a Newton iteration, 92 % of it evaluating
 the devices (about 730 PSP instances, 400 of them in the sequencer's 27 kit cells, 208 in clkgen), 3.7 iterations a
 time point, about 730 time points a period, 570 of them in the 60 ns after the two clock edges.
 
