@@ -6,10 +6,10 @@ and in the last cycle, outp or outn falling, a cycle that never splits, and a st
 """
 import os
 import re
-import shutil
-import subprocess
 
 import pytest
+
+import measure_util
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 DECK = os.path.join(ROOT, "benches", "cmp_tr.sp")
@@ -31,7 +31,7 @@ def stand_in(delays, with_outn=True):
     for name, points in rows.items():
         if name == "outn" and not with_outn:
             continue
-        lines.append(f"V{name} {name} 0 PWL(" + " ".join(f"{t:.9e} {v}" for t, v in points) + ")")
+        lines.append(f"V{name} {name} 0 {measure_util.pwl(points)}")
     lines += ["Rs s 0 1k", "Rr r 0 1k", "Rq q 0 1k", "Rqb qb 0 1k", ".ends cmp"]
     return "\n".join(lines)
 
@@ -43,16 +43,9 @@ def run(tmp_path, delays, with_outn=True):
     text = text.replace(buffer, "Eck ck 0 ck0 0 1")
     head, rest = text.split("\n", 1)
     text = "\n".join([head, f".param vdd={VDD}", stand_in(delays, with_outn), rest])
-    p = tmp_path / "cmp_tr_stand_in.sp"
-    p.write_text(text)
-    assert shutil.which("ngspice"), "ngspice is missing: cmp_tr's input time cannot be tested"
-    res = subprocess.run(["ngspice", "-b", str(p)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    return res.stdout + res.stderr
-
-
-def t_in(out):
-    m = re.search(r"^t_in_ns = ([-+0-9.eE]+)\s*$", out, re.M)
-    return float(m.group(1)) if m else None
+    path = measure_util.write_deck(str(tmp_path), [text], name="cmp_tr_stand_in.sp")
+    figures, out = measure_util.run(path)
+    return figures.get("t_in_ns"), out
 
 
 @pytest.mark.parametrize("delays, worst", [
@@ -60,23 +53,23 @@ def t_in(out):
     ([3.5, -2.5, 1.0, 1.0, -3.0, 4.5], 4.5),
 ])
 def test_worst_cycle(tmp_path, delays, worst):
-    out = run(tmp_path, delays)
-    assert t_in(out) == pytest.approx(worst, abs=0.01), out[-3000:]
+    t_in, out = run(tmp_path, delays)
+    assert t_in == pytest.approx(worst, abs=0.01), out[-3000:]
 
 
 def test_cycle_without_split(tmp_path):
     # the split of the next cycle must not be taken for the missing one
-    out = run(tmp_path, [1.5, 2.5, 1.0, None, -3.0, 2.0])
-    assert t_in(out) is None
+    t_in, out = run(tmp_path, [1.5, 2.5, 1.0, None, -3.0, 2.0])
+    assert t_in is None
     assert re.search(r"^t_in_ns: outputs did not split in 1 cycles", out, re.M), out[-3000:]
 
 
 def test_last_cycle_without_split(tmp_path):
-    out = run(tmp_path, [1.5, -2.5, 4.0, 1.0, -3.0, None])
-    assert t_in(out) is None
+    t_in, out = run(tmp_path, [1.5, -2.5, 4.0, 1.0, -3.0, None])
+    assert t_in is None
     assert re.search(r"^t_in_ns: outputs did not split in 1 cycles", out, re.M), out[-3000:]
 
 
 def test_missing_node(tmp_path):
-    out = run(tmp_path, [1.5, -2.5, 4.0, 1.0, -3.0, 2.0], with_outn=False)
-    assert t_in(out) is None, out[-3000:]
+    t_in, out = run(tmp_path, [1.5, -2.5, 4.0, 1.0, -3.0, 2.0], with_outn=False)
+    assert t_in is None, out[-3000:]
