@@ -8,9 +8,11 @@ mod: the whole Ashmod circuit on transistors converting vcm + 100 mV - enable, r
 * With any XSPICE A device in the circuit ngspice cuts trtol to 1 unless the variable xtrtol is set, which nearly
 * doubled the time points of every active window (1362 a period against 770 with the kit-cell sequencer). An
 * .option line is also a variable, and xtrtol replaces trtol while A devices are present, so both are set here.
-* trtol stays at its default 7: trtol 20 with reltol 3e-4 took 363 time points a period against 636, but mod at
-* ff_hot then stopped at 1257.19 us, just after a falling clock edge.
-.option trtol=7 xtrtol=7
+* trtol 20 and reltol 3e-4 (in place of 7 and the sign-off's 1e-4) with a 300 ns step limit, under the
+* phase-window guard (benches/step_guard.inc), about twice as fast as trtol 7, reltol 1e-4 and 100 ns (Attempts,
+* mod's run time, 9). Without the guard, trtol 20 and reltol 3e-4 stopped mod at ff_hot at 1257.19 us, just after
+* a falling clock edge (attempt 5).
+.option trtol=20 xtrtol=20 reltol=3e-4
 
 .param T = 15.625u
 .param tclk0 = 15u
@@ -21,8 +23,8 @@ mod: the whole Ashmod circuit on transistors converting vcm + 100 mV - enable, r
 .param t0 = {tclk0 + T + 10n + en_shift}
 * reset (16), the wait for valid (16), 128 bits and one period to spare
 .param tend = {t0 + 161*T}
-* step limit, chosen from the soak record
-.param tmax = 100n
+* step limit, chosen from the soak record: 300 ns in the quiet halves, the guard holds 2 ns near the edges
+.param tmax = 300n
 .param step_limit = {tmax}
 .csparam m_vdd = {vdd} m_T = {T} m_t0 = {t0} m_tend = {tend} m_tclk0 = {tclk0} m_tmax = {step_limit}
 
@@ -55,6 +57,7 @@ Crn vrefn 0 1p
 * sequencer's clock edges stopped ngspice.
 Vclkp clkr 0 PULSE(0 {vdd} {tclk0} 1n 1n {T/2 - 1n} {T})
 .include benches/clock_guard.inc
+.include benches/step_guard.inc
 Rclk clkr clkp 1k
 Cclk clkp 0 1p
 Xbclk clk clkp vio 0 sg13g2_buf_4

@@ -49,6 +49,10 @@ Crn vrefn 0 1p
 * buf_1 the sequencer's clock edges stopped ngspice). Every ideal edge reaches a gate through 1 kOhm and 1 pF.
 Vclkp clkr 0 PULSE(0 {vdd} {tclk0} 1n 1n {T/2 - 1n} {T})
 .include benches/clock_guard.inc
+* phase-window guard: with it, the copy with en moved 3 ns at ss_cold ran whole; without, it stopped at 401.571 us,
+* 8.8 ns after a falling clock edge, with 0.6 ns steps while g1_1 ramped through p1d's inverter (Design failures,
+* clkgen)
+.include benches/step_guard.inc
 Rclk clkr clkp 1k
 Cclk clkp 0 1p
 Vrun runr 0 PWL(0 {vdd} {tstop} {vdd} {tstop + 1n} 0)
