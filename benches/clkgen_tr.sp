@@ -73,21 +73,9 @@ let npts_edges_10_100ns_period = mean(pe2)*length(pe2)/4
 echo "timepoints_per_period = $&npts_period"
 echo "timepoints_0_10ns_after_edges_per_period = $&npts_edges_0_10ns_period"
 echo "timepoints_10_100ns_after_edges_per_period = $&npts_edges_10_100ns_period"
-* steady state, one period from tw (p1 high at tw): p1e, p1 fall, pc rises; p2e, p2 rise; then p2e, pc, p2 fall; p1e, p1 rise
-meas tran a_p1e_f when v(p1e)=vh fall=1 from=$&tw
-meas tran a_p1_f when v(p1)=vh fall=1 from=$&tw
-meas tran a_pc_r when v(pc)=vh rise=1 from=$&tw
-meas tran a_p2e_r when v(p2e)=vh rise=1 from=$&tw
+* steady state, one period from tw (p1 high at tw): p1e, p1 fall, pc rises; p2e, p2 rise; then p2e, pc, p2 fall; p1e, p1
+* rise. The first p2 rise after tw (a_p2_r) places the DAC select checks below; the intervals are TRIG/TARG.
 meas tran a_p2_r when v(p2)=vh rise=1 from=$&tw
-meas tran a_p2e_f when v(p2e)=vh fall=1 from=$&tw
-meas tran a_p2_f when v(p2)=vh fall=1 from=$&tw
-meas tran a_pc_f when v(pc)=vh fall=1 from=$&tw
-meas tran a_p1e_r when v(p1e)=vh rise=1 from=$&tw
-meas tran a_p1_r when v(p1)=vh rise=1 from=$&tw
-meas tran a_p1b_r when v(p1b)=vh rise=1 from=$&tw
-meas tran a_p2b_f when v(p2b)=vh fall=1 from=$&tw
-meas tran a_p2b_r when v(p2b)=vh rise=1 from=$&tw
-meas tran a_p1b_f when v(p1b)=vh fall=1 from=$&tw
 * the intervals by TRIG/TARG, at full precision (WHEN results keep seven digits, 0.1 ns here)
 meas tran d_gap12 trig v(p1) val=vh fall=1 from=$&tw targ v(p2e) val=vh rise=1 from=$&tw
 meas tran d_gap12b trig v(p1b) val=vh rise=1 from=$&tw targ v(p2b) val=vh fall=1 from=$&tw
