@@ -42,6 +42,18 @@ deps:
 test: deps
 	$(PY) -m pytest -q tests
 
+# int1's layout: layout/int1.py draws build/int1.gds with gdstk around the kit's PCells, which it has KLayout's
+# Python ($PYTHON_EXE) generate one at a time; signoff/int1.toml judges it. gdstk comes from PyPI when missing.
+.PHONY: layout layout-png
+layout:
+	@$(PY) -c "import gdstk" 2>/dev/null || $(PY) -m pip install -q --disable-pip-version-check gdstk \
+	  || { echo "make layout: gdstk is missing and pip could not install it" >&2; exit 1; }
+	$(PY) layout/int1.py build/int1.gds
+
+# doc/layout_int1.png from build/int1.gds
+layout-png: layout
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/int1.gds --out doc/layout_int1.png
+
 # Soak (outside CI): the block soak decks and CI's decks at full length, each once more perturbed; every stop and
 # the stop rate go to doc/soak.md. PART=blocks or PART=decks runs one part.
 PART ?= all

@@ -4,10 +4,32 @@
 xota vdd vss vcm vg1 vo ib en ota1
 
 * --- capacitors (cap_cmim 1.5 fF/um2; PLUS = top plate) ---
-* Ci1 10.0 pF: 81.6 x 81.6 um (9.99 pF area + 13 fF edge at 40 aF/um); top plate on vg1 (least parasitic on the virtual ground), bottom on vof
-XCi1 vg1 vof cap_cmim w=81.6u l=81.6u
-* Cs1 1.00 pF: 25.78 x 25.78 um (0.997 pF area + 4 fF edge); top plate on the vg1 side (nb), bottom plate on the driven side (na)
-XCs1 nb na cap_cmim w=25.78u l=25.78u
+* Ci1 and Cs1 are drawn from one 0.5 pF unit, 18.2 x 18.2 um (496.9 fF area + 2.9 fF edge), and are written unit by
+* unit as the layout has them (one cmim holds at most 5625 um2, MIM.g).
+* Ci1 10.0 pF: 20 units; top plates on vg1 (least parasitic on the virtual ground), bottom plates on vof
+XCi1_1 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_2 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_3 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_4 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_5 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_6 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_7 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_8 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_9 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_10 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_11 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_12 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_13 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_14 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_15 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_16 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_17 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_18 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_19 vg1 vof cap_cmim w=18.2u l=18.2u
+XCi1_20 vg1 vof cap_cmim w=18.2u l=18.2u
+* Cs1 1.00 pF: 2 units; top plates on the vg1 side (nb), bottom plates on the driven side (na)
+XCs1_1 nb na cap_cmim w=18.2u l=18.2u
+XCs1_2 nb na cap_cmim w=18.2u l=18.2u
 
 * --- input switch S1: transmission gate on p1/p1b, low-Vth moderate-length devices (L = 0.5 um; the long-
 * device threshold roll-off gives ss_cold Vth ~0.35 V N, ~0.45 V P). Widths set for Ron <= 0.5 MOhm over
@@ -31,15 +53,4 @@ XR1 vg1 rst nm vss sg13_lv_nmos w=0.45u l=0.15u ng=1
 XR2 nm rst vof vss sg13_lv_nmos w=0.45u l=0.15u ng=1
 XRsh nm rsh vcm vss sg13_lv_nmos w=0.45u l=0.15u ng=1
 
-* --- estimated wire loads (kit cparasitic) ---
-XCw1 vg1 vss cparasitic c=20f
-XCw2 vo vss cparasitic c=30f
-XCw3 na vss cparasitic c=10f
-XCw4 nb vss cparasitic c=10f
-XCw5 p1 vss cparasitic c=5f
-XCw6 p1b vss cparasitic c=5f
-XCw7 p1e vss cparasitic c=5f
-XCw8 p2e vss cparasitic c=5f
-XCw9 dpb vss cparasitic c=5f
-XCw10 dn vss cparasitic c=5f
 .ends int1
