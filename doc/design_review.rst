@@ -108,7 +108,7 @@ Design notes and Design failures (doc/) hold the longer stories.
        the sequencer in d_cosim, looser tolerances); the last makes the runs stop.
      - CI on 8c96b7d: mod 35.2 to 38.9 min with eight at once (36.7 at tt, 38.9 at ss_cold, 36.2 at ff_hot); pd
        7.1 to 7.8 min. Where the time goes: Design notes, whole circuit, run time.
-     - open: mod about 3.5 times over its 10 minutes (pending, mod_run_time)
+     - handled: mod 6.8 to 8.2 min a run in CI of a51b763 (see R18, R21)
    * - R13
      - i_pd and i_active must include the sequencer's kit cells
      - The rows i_active, i_powerdown, i_powerdown_hot, bias_settle and int_settle read pd, a short transient
@@ -145,9 +145,9 @@ Design notes and Design failures (doc/) hold the longer stories.
    * - R18
      - 14 long runs on 8 cores make two waves; 12 min a run leaves CI over 30 min
      - mod aimed at <= 10 min a run with eight at once; measured and recorded where it is more.
-     - CI of ab79f66: eleven whole mod runs of 16.3 to 17.1 min in two waves, pd 10.0 to 10.5 min, the sign-off
-       1995 s (CI on 8c96b7d: 35.2 to 38.9 min, 72.2 min).
-     - open: not met (pending, mod_run_time, with eight recorded attempts)
+     - CI of a51b763: eleven whole mod runs of 6.8 to 8.2 min, pd 7.2 to 7.4 min, the sign-off 893 s (CI of
+       ab79f66: 16.3 to 17.1 min and 1995 s; CI on 8c96b7d: 35.2 to 38.9 min, 72.2 min).
+     - handled (nine recorded attempts, Attempts, mod's run time)
    * - R19
      - 24 runs of 1 ms bound the stop rate only at 0.125 a ms, on decks that CI does not run
      - The soak runs CI's own decks (mod at 3 corners and 8 samples, pd at 3 corners) at full length plus a
@@ -170,20 +170,22 @@ Design notes and Design failures (doc/) hold the longer stories.
      - CI took 72 min on eight cores, about 420 CPU-minutes; a machine of this kind may be 2.6 times slower or
        have two cores, and a landing past 120 minutes is refused
      - The clock chains shortened, the sequencer as its RTL in d_cosim in mod with xtrtol set (ngspice otherwise
-       cuts trtol to 1 with any XSPICE device), each attempt measured side by side (Attempts, mod's run time). CI
-       prints the sign-off's wall and CPU times.
-     - CI of ab79f66 on a clean clone: the sign-off 1995 s and 215 CPU-minutes (CI of 25f4f10: 4067 s, about 420);
-       mod 16.3 to 17.1 min a run with eight at once (32 to 35), pd 10.0 to 10.5 min; a whole mod at tt 835
-       against 2804 CPU-seconds (Attempts, mod's run time).
-     - open: 215 of 200 CPU-minutes and 33 of 30 minutes (pending, mod_run_time)
+       cuts trtol to 1 with any XSPICE device), and trtol 20 with reltol 3e-4 under a phase-window step guard
+       (benches/step_guard.inc), each attempt measured side by side (Attempts, mod's run time). CI prints the
+       sign-off's wall and CPU times.
+     - CI of a51b763 on a clean clone: the sign-off 893 s and 104 CPU-minutes (CI of ab79f66: 1995 s and 215; CI of
+       25f4f10: 4067 s, about 420); mod 6.8 to 8.2 min a run with eight at once, pd 7.2 to 7.4 min; a whole mod at
+       tt 396.7 against 682.3 CPU-seconds side by side before the guard (Attempts, mod's run time).
+     - handled
    * - R22
      - a change to what mod or pd simulates can bring stops that only a soak shows
-     - `make soak PART=decks` ran on the changed decks (commit 63565ab) before CI; looser tolerances, which stopped
-       a pilot run of mod at ff_hot, were withdrawn before the soak.
+     - `make soak PART=decks` runs on every change to what mod or pd simulates before CI: the short clock chains
+       (commit 63565ab), and the phase-window guard with looser tolerances in mod (commit 1424903).
      - Soak of b054299 (doc/soak.md): 30 runs, 64.2 simulated ms, 1 stop (pd at ss_cold with en moved 3 ns,
        401.571 us, clkgen's g1_1 ramping through p1d's inverter); every deck as CI runs it whole. The soak of
-       63565ab, with the faster comparator, stopped mod at ss_cold and was ended early.
-     - open: one stop (pending, soak_stop_pd_ss_cold_moved)
+       63565ab, with the faster comparator, stopped mod at ss_cold and was ended early. Soak of 1424903: 30 runs,
+       64.38 simulated ms, no stop (95 % bound 0.047 a ms); the pd copy that stopped before ran whole.
+     - handled
    * - R23
      - the DAC step kicks vg1 and x1 by up to -0.37 V at the start of p2; settling is slew-limited
      - Belongs to the model (int1's settling from a transient with the real DAC steps) and the int1 sine and

@@ -25,19 +25,19 @@ voltage follower).
 
 <!-- results: written by scripts/readme_results.py from signoff's spec/table.md; rerun it, do not edit -->
 
-Written by scripts/readme_results.py from spec/table.md of `signoff run signoff/ashmod.toml` in CI of commit ab79f66 (2026-12-26, a clean clone with an empty HOME; schematic netlists with the kit's models and a 1 fF floor on every node; SIGNOFF OPEN; the sign-off's wall time 1995 s and CPU time 12954 s, 215 CPU-minutes, user plus system of its children; CI 2005 s).
+Written by scripts/readme_results.py from spec/table.md of `signoff run signoff/ashmod.toml` in CI of commit a51b763 (2026-12-27, a clean clone with an empty HOME; schematic netlists with the kit's models and a 1 fF floor on every node; SIGNOFF OPEN; the sign-off's wall time 893 s and CPU time 6259 s, 104 CPU-minutes, user plus system of its children; CI 901 s).
 Worst is the least favourable figure over every corner and sample the row names, at the corner in Where.
 
 | row | limit | worst | where | least to greatest | status |
 |---|---|---|---|---|---|
 | Ones density over the 128 bits after data valid, DC input vcm + 100 mV, typical (transistors) | at least 0.605, at most 0.645 | 0.625 | tt | 0.625 to 0.625 | met on the schematic |
-| Ones density over the 128 bits after data valid, DC input vcm + 100 mV, every corner (transistors) | at least 0.605, at most 0.645 | 0.63281 | ss_cold | 0.625 to 0.63281 | met on the schematic |
-| Ones density as above with untrimmed offset: fixed-seed mismatch, typical (transistors) | at least 0.605, at most 0.645 | 0.625 | tt sample 1 | 0.625 to 0.625 | met on the schematic |
-| Active supply current (transistors) | at most 10 uA | 3.9011 uA | tt | 3.9011 to 3.9011 uA | met on the schematic |
+| Ones density over the 128 bits after data valid, DC input vcm + 100 mV, every corner (transistors) | at least 0.605, at most 0.645 | 0.625 | tt | 0.625 to 0.625 | met on the schematic |
+| Ones density as above with untrimmed offset: fixed-seed mismatch, typical (transistors) | at least 0.605, at most 0.645 | 0.61719 | tt sample 4 | 0.61719 to 0.625 | met on the schematic |
+| Active supply current (transistors) | at most 10 uA | 3.9012 uA | tt | 3.9012 to 3.9012 uA | met on the schematic |
 | Power-down supply current, clock held (transistors) | at most 30 nA | 8.6112 nA | tt | 8.6112 to 8.6112 nA | met on the schematic |
 | Power-down supply current at 105 C, fast corner (transistors, stretch) | at most 300 nA | 658.24 nA | ff_hot | 658.24 to 658.24 nA | missed on the schematic (stretch) |
 | Worst bias current's distance from its final value, 30 us after enable (transistors) | at most 2 % | 3.9845e-05 % | ss_cold | 0 to 3.9845e-05 % | met on the schematic |
-| Worst integrator output's distance from vcm, 30 us after enable (transistors) | at most 5 mV | 0.5709 mV | ff_hot | 0.3001 to 0.5709 mV | met on the schematic |
+| Worst integrator output's distance from vcm, 30 us after enable (transistors) | at most 5 mV | 0.5709 mV | ff_hot | 0.3008 to 0.5709 mV | met on the schematic |
 | First-integrator loop phase margin, integrating phase (extracted layout once drawn) | at least 55 deg | 67.293 deg | ff_hot | 67.293 to 82.178 deg | met on the schematic |
 | First-integrator loop phase margin, sampling phase (stability) | at least 45 deg | 74.515 deg | ff_hot | 74.515 to 80.088 deg | met on the schematic |
 | Second-integrator loop phase margin, integrating phase (stability) | at least 45 deg | 90.333 deg | ff_hot | 90.333 to 109.8 deg | met on the schematic |
@@ -55,11 +55,11 @@ Worst is the least favourable figure over every corner and sample the row names,
 
 <!-- end of results -->
 
-In that CI every mod and pd run ran to its end. The ones density was 0.625 at tt and ff_hot, 0.633 at ss_cold
-and 0.625 on all 8 samples. mod ran the sequencer as its RTL in d_cosim, pd its kit cells. A mod run took 16.3 to
-17.1 min with eight at once (32 to 35 min before the short clock chains and the d_cosim sequencer) and pd 10.0 to
-10.5 min. The sign-off took 1995 s of wall time (33 min, against the 30-minute aim) and 215 CPU-minutes (against
-200). Rows not met or not measured, and parts not built yet, stand in signoff/pending.
+In that CI every mod and pd run ran to its end. The ones density was 0.625 at the three corners and 0.617 to
+0.625 on the 8 samples. mod ran the sequencer as its RTL in d_cosim at trtol 20 and reltol 3e-4 under the
+phase-window step guard, pd its kit cells. A mod run took 6.8 to 8.2 min with eight at once (16.3 to 17.1 min in
+CI of ab79f66, 32 to 35 min before the short clock chains and the d_cosim sequencer) and pd 7.2 to 7.4 min. The
+sign-off took 893 s of wall time (against the 30-minute aim) and 104 CPU-minutes (against 200). Rows not met or not measured, and parts not built yet, stand in signoff/pending.
 
 ## Use
 

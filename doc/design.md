@@ -162,6 +162,11 @@ sites found in this work, and what was done about each (Design failures has the 
   an edge now and then (its period fold rounds an ulp low), and the first step after the edge is then 10 ns, across
   the edge, the kit clock buffer and every flop. benches/clock_guard.inc puts a second PULSE source, 0.3 ns later,
   beside the clock in mod, pd, clkgen_tr and both soak decks.
+- Steps grown near the events that follow a clock edge (pd at ss_cold with en moved 3 ns, 401.571 us, 8.8 ns after
+  a falling edge, 0.6 ns steps while g1_1 ramped through p1d's inverter; and the looser tolerances of Attempts,
+  mod's run time, 5 and 6): benches/step_guard.inc, in mod and pd, puts breakpoints every 2 ns from 2 to 16 ns
+  after each rising edge and from 2 to 40 ns after each falling edge, so no step in those windows exceeds 2 ns
+  and each restarts short. Under it mod runs at trtol 20 and reltol 3e-4 with a 300 ns limit (Run time, below).
 - Behind every stop: a Newton iterate that runs away (PSP has no voltage limiting) to tens or hundreds of volts on
   a node of a fF or two at a clock edge, and now and then to 1e31 V and NaN. Every node now carries at least 1 fF
   (`cshunt=1f` in both configurations), a floor under the wire loads that cut such attempts three to twelve times
@@ -193,16 +198,17 @@ What we changed, each measured side by side against the mod of commit 82e8659 (A
   iteration costs about half. The view had also clocked the RTL twice on some edges (Design failures, whole
   circuit). pd keeps the kit cells, so the power rows and the sequencer's transistor edges stay in a whole-circuit
   run, and its soak record covers them.
-- Looser tolerances (trtol 20, reltol 3e-4) and a longer step limit (300 or 500 ns) ran faster still, but mod then
-  stopped (ff_hot at 1257.19 us; 500 ns at 132.194 us), so neither is kept.
+- Looser tolerances under a phase-window step guard. Alone, trtol 20 with reltol 3e-4 and a longer step limit
+  stopped mod (ff_hot at 1257.19 us; a 500 ns limit at 132.194 us), each a few ns after a falling clock edge. With
+  benches/step_guard.inc (Newton failures, above) mod runs at trtol 20 (xtrtol 20), reltol 3e-4 and a 300 ns
+  limit: 361 time points a period against 636 at tt, and the soak of 1424903 ran its 30 runs with no stop.
 
-The 190 us copy at tt took 77.9 s against 262.6 s for the mod of 82e8659 in the same wave (3.4 times), on the
-four-stage clkgen and the first comparator. A whole mod at tt took 835 CPU-seconds (13.9 minutes) on the kept
-circuit (commit b054299) against 2804 (46.7 minutes) for the mod of 82e8659, 3.4 times, each run by `signoff sim`
-under /usr/bin/time with five to ten other runs on the machine. In CI of ab79f66 (eight at once, nothing else
-on the machine) a mod run took 16.3 to 17.1 minutes against 32 to 35 in CI of 25f4f10, pd 10.0 to 10.5 minutes,
-and the sign-off 1995 s and 215 CPU-minutes: each run is slower with eight at once than the CPU-seconds above
-suggest. The 10-minute aim and the 200 CPU-minutes are not met yet (signoff/pending, mod_run_time).
+Side by side on one machine, a whole mod at tt took 396.7 CPU-seconds against 682.3 before the guard and the
+looser tolerances (1.72 times; 1.9 to 2.0 times in separate waves of seven), and 2804 CPU-seconds for the mod of
+82e8659. In CI of a51b763 (eight at once, a clean clone) a mod run took 6.8 to 8.2 minutes (7.1 at tt, 7.5 at
+ss_cold, 8.2 at ff_hot, 6.8 to 7.7 on the samples) against 16.3 to 17.1 in CI of ab79f66 and 32 to 35 in CI of
+25f4f10, pd 7.2 to 7.4 minutes, and the sign-off 893 s and 104 CPU-minutes: inside the 10 minutes a run, the 30
+minutes and the 200 CPU-minutes, with the extracted int1 still to come.
 
 ## ota1, int1, stab1, noise1
 

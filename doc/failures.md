@@ -301,9 +301,14 @@ signoff/ashmod.toml).
   falling clock edge, while g1_1 (the gap chain's first stage) rose at 0.21 V/ns through the threshold of the
   minimum inverter that makes p1d for pc, with the steps grown to 0.6 ns. The 22-stage clkgen had the same path
   but its three-stage lead chain was still ramping beside it, which may have held the steps short (not checked).
-  Not fixed in this landing. A lead, from one run: the same deck with a guard source whose breakpoints fall every
+  A lead, from one run: the same deck with a guard source whose breakpoints fall every
   0.1 ns from 2 to 14 ns after each falling clock edge ran whole (540 us, 2.96 nA, vint_err 0.30 mV), in 774
-  CPU-seconds. Next: p1d from a sharpened node, or such a guard over that window, each with a soak.
+  CPU-seconds. Fix (commit 1424903): the phase-window step guard (benches/step_guard.inc) in pd and mod, a
+  breakpoint every 2 ns from 2 to 16 ns after each rising and 2 to 40 ns after each falling clock edge. The copy
+  without it stopped at 401.571 us again; with it the copy ran whole (540 us, 2.96 nA, vint_err 0.30 mV), and the
+  soak of 1424903 ran 30 runs with no stop. p1d itself was not changed: 10 fF on it also ran that copy whole in a
+  scratch circuit, but a circuit change would need clkgen's benches and crossings again, and the guard bounds the
+  step for every node that moves in those windows.
 - clkgen, third cut: the limiter stages (10 fF of cap_cmim on each node) ran faster than planned, about 2.2 ns a
   stage: gap 19 ns and lead 4.6 ns at tt with two lead stages, the lead near its 3 ns floor. Fix: a third lead
   stage, its output through one inverter (parity): lead 7.0 / 10.4 / 5.6 ns (tt / ss_cold / ff_hot).

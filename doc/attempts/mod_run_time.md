@@ -1,9 +1,10 @@
 # Attempts: mod's run time (aim 10 minutes a run with eight at once; CI at most 30 minutes)
 
-Best figure so far: 16.3 to 17.1 minutes a whole mod run with eight at once, the sign-off 1995 s and 215
-CPU-minutes (CI of ab79f66, schematic: the short clock chains and the d_cosim sequencer of attempts 4 and 7).
-Before them: 32 to 35 minutes a run, CI 67.8 minutes and about 420 CPU-minutes (CI of 25f4f10). The aim needs
-mod about 1.7 times faster again.
+Met with attempt 9: 6.8 to 8.2 minutes a whole mod run with eight at once, pd 7.2 to 7.4 minutes, the sign-off
+893 s and 104 CPU-minutes (CI of a51b763, schematic: the short clock chains, the d_cosim sequencer and trtol 20 with
+reltol 3e-4 under the phase-window step guard). Before attempt 9: 16.3 to 17.1 minutes, 1995 s and 215 CPU-minutes
+(CI of ab79f66); before attempts 4 and 7: 32 to 35 minutes a run, CI 67.8 minutes and about 420 CPU-minutes (CI of
+25f4f10).
 
 Where the time went before attempts 4 to 8 (Design notes, whole circuit, run time): 3.35 ms a Newton iteration, 92 % of it evaluating
 the devices (about 730 PSP instances, 400 of them in the sequencer's 27 kit cells, 208 in clkgen), 3.7 iterations a
@@ -89,10 +90,53 @@ seconds, since the machine was oversubscribed): 78.8 s at trtol 7 and reltol 1e-
 68.7 s with the 300 ns limit (1.15 times; 575 points a period). Not kept: no soak of either ran in this landing,
 and the looser settings of attempts 5 and 6 stopped mod. They are the next step, each with its own soak.
 
+## 9. Looser tolerances under a phase-window step guard (commit 1424903)
+
+What: the stops of the looser settings in attempts 5 and 6 and the pd stop of the soak of b054299 fell within
+about 10 ns after a falling clock edge, where p1 falls, the gap chain starts, pc rises and the comparator decides:
+steps had grown while a node of that chain was about to flip. benches/step_guard.inc puts pulse trains with the
+clock's period beside the clock, whose corners are breakpoints 2 ns apart from 2 to 16 ns after each rising edge
+and 2 to 40 ns after each falling edge (p2 rises up to 32.4 ns after the falling edge at ss_cold). ngspice hits each
+breakpoint and restarts first order with at most a tenth of the gap, so no step in those windows exceeds 2 ns
+whatever the tolerances. Under it, mod runs at trtol 20 (xtrtol 20) and reltol 3e-4 with a 300 ns step limit; pd
+keeps its own options and takes the guard.
+
+Figures (schematic; whole mod runs from the deck that `signoff sim` writes, /usr/bin/time, CPU-seconds user; one
+thread a run; runs of one wave side by side on one machine):
+- Wave 1, seven whole runs at tt at once: today's mod (trtol 7, reltol 1e-4, 100 ns) 660.3 s, 137876 time points
+  and 482829 iterations; reltol 2e-4 551.0 s (1.20 times); a 300 ns limit 604.7 s (1.09); both 527.8 s (1.25);
+  trtol 20 with reltol 3e-4 430.2 s (1.53); both of attempt 8 with a first guard (2 to 24 ns after the falling
+  edge only) 534.9 s; trtol 20 with reltol 3e-4 and that guard 417.8 s (1.58), 80268 points, 9986 of them
+  rejected against 29542.
+- Wave 2, seven whole runs at once: trtol 20, reltol 3e-4, 300 ns with a 2 ns guard (2 to 8 ns after the rising
+  and 2 to 32 ns after the falling edge) 343.3 / 364.9 / 383.9 s at tt / ss_cold / ff_hot; with a 1 ns guard
+  402.6 / 382.6 / 403.9 s; the 1 ns guard with a 1 us limit 384.8 s at tt. Every run whole, 80 or 81 ones.
+- Wave 3, the kept deck (guard to 16 and 40 ns) with four pd runs, seven at once: 328.0 / 349.9 / 378.2 s at tt /
+  ss_cold / ff_hot (about 1.9 to 2.0 times wave 1's 660.3 s at tt), 80 of 128 ones at each, rst 249.99 us and
+  valid 499.99 us after en, x1's mean 17.42 / 19.48 / 17.69 mV above vcm (17.46 mV at tt before).
+- Side by side, with the soak of 1424903 on the machine (twelve to fourteen runs on eight cores): whole runs at tt,
+  682.3 against 396.7 CPU-seconds (1.72 times; wall 1006 against 653 s); copies cut at 190 us, 68.8 against
+  52.3 (1.32 times: that copy is mostly the supply ramp and the reset, before the phases that the looser
+  tolerances speed up).
+- Time points a period, 600 to 2500 us at tt: 361 against 636. Of the 361, about 150 fall in the first 10 ns after
+  the edges, 130 from 10 to 60 ns, and 56 in the quiet halves.
+- A 1 us limit in place of 300 ns on copies cut at 700 us: 331 against 361 points a period but 130.1 against
+  129.3 CPU-seconds; not taken.
+- pd at ss_cold with en moved 3 ns, the soak's stop: the copy without the guard stopped at 401.571 us as in the
+  soak; with the 2 ns guard, with a 1 ns guard, and (a scratch circuit, not kept) with 10 fF on p1d it ran whole.
+  pd at tt took 424.2 CPU-seconds with the guard against 405.5 without, the same figures (8.61 nA, 0.395 mV,
+  3.90 uA).
+
+Kept: the soak of 1424903 (`make soak PART=decks`, doc/soak.md) ran 30 runs and 64.38 simulated ms with no stop
+(95 % upper bound 0.047 a ms), mod at the three corners, with en moved 3 ns, and on the 8 samples of seed 1 and of
+seed 2; pd at the three corners and with en moved, the copy that stopped before among them. Mod's runs took 7.2 to
+11.6 minutes of wall time there (eight to fourteen runs on eight cores; the samples ran nine at once), against
+14.9 to 20.5 in the soak of b054299. Ones density 0.617 to 0.633 (79 to 81 of 128).
+
 ## What is left
 
-About 650 time points a period remain at the kept tolerances (360 with the looser ones of attempt 5). Each fast
-edge costs 30 to 70 of them: the clock edge, the phases, the comparator's decision and the integrators' switches.
-The 100 ns step limit holds about 150 in the quiet halves. Of the devices that every iteration evaluates, clkgen
-is now the largest group (141 of about 270 MOS). Next: the milder step control of attempt 8 with a soak, and a
-clock generator with fewer devices.
+About 360 time points a period remain: about 150 in the first 10 ns after the edges (the clock buffer, the
+sequencer's outputs, clkgen's latches and drivers, the comparator), 130 from 10 to 60 ns (the gap chain and the
+guard's breakpoints), and 56 in the quiet halves. Of the devices that every iteration evaluates, clkgen is the
+largest group (141 of about 280 MOS). Should the extracted int1 or a slower machine push mod past its 10 minutes,
+a clock generator with fewer devices is the next step.
