@@ -19,10 +19,11 @@ TEXT = 25
 
 # cap_cmim unit 18.2 um square: 496.9 fF of area and 2.9 fF of edge, 0.4998 pF
 UNIT = 18.2
-PITCH_X, PITCH_Y = 22.0, 23.0
+PITCH_X = 20.5
+ROW_Y = [0.0, 23.0, 43.5, 64.0, 84.5, 105.0]  # the wider gap above the dummy row holds the landings
 CC = 36.5
 TRACK_PITCH = 0.6
-TRUNK_PITCH = 0.9
+TRUNK_PITCH = 0.6
 GAP = 1.4  # Activ to Activ in a row: 0.4 um between the widened pads, 0.55 um between stubs
 
 PORTS = "vdd vss vin vcm vrefp vrefn p1 p1b p1e p1eb p2 p2b p2e p2eb dpb dn rst rsh ib en vo vof".split()
@@ -253,10 +254,10 @@ def draw_array(drawing, kit, x0, y0, roles, nets):
     rows, columns = len(roles), len(roles[0])
 
     def corner(r, c):
-        return x0 + c * PITCH_X, y0 + r * PITCH_Y
+        return x0 + c * PITCH_X, y0 + ROW_Y[r]
 
     def centre(r, c):
-        return x0 + c * PITCH_X + UNIT / 2, y0 + r * PITCH_Y + UNIT / 2
+        return x0 + c * PITCH_X + UNIT / 2, y0 + ROW_Y[r] + UNIT / 2
 
     for r in range(rows):
         for c in range(columns):
@@ -267,7 +268,7 @@ def draw_array(drawing, kit, x0, y0, roles, nets):
                         strap(drawing, level, centre(r, c), centre(r + dr, c + dc), 2.0)
     pins = []
     # row 1 lands in the gap above the dummy row, and its Metal4 stubs pass under the dummies
-    island_y = y0 + PITCH_Y - 2.4
+    island_y = y0 + ROW_Y[1] - 2.4
     for role, plate, column in (("i", "bottom", 1), ("i", "top", 2), ("s", "top", 3), ("s", "bottom", 4)):
         x = centre(1, column)[0]
         if plate == "top":
@@ -281,7 +282,7 @@ def draw_array(drawing, kit, x0, y0, roles, nets):
     drawing.box(TOPVIA1, x - 2.21, y - 0.21, x - 1.79, y + 0.21)
     drawing.via(4, x - 3.0, y)
     pins.append(Pin(nets["d", "top"], x - 3.0, y, 4))
-    return pins, (x0 - 3.5, y0 - 0.6, x0 + (columns - 1) * PITCH_X + UNIT + 0.6, y0 + (rows - 1) * PITCH_Y + UNIT + 0.6)
+    return pins, (x0 - 3.5, y0 - 0.6, x0 + (columns - 1) * PITCH_X + UNIT + 0.6, y0 + ROW_Y[rows - 1] + UNIT + 0.6)
 
 
 # INT1
@@ -349,27 +350,33 @@ def build(kit_folder):
     cc_key = kit.ask("cmim", w=f"{CC:g}u", l=f"{CC:g}u")
     kit.generate(library)
 
-    # PLACEMENT: the pair and the switches under Ci1's top plate landing, so that vg1 is one short vertical
+    # PLACEMENT: the array lies over the rows above the mirror load (the rows use Metal1 to Metal4 only), its landings
+    # come down to a channel of their own; the pair and the switches sit under Ci1's top plate landing, so that vg1 is
+    # one Metal4 line
     array_x = 2.0
     vg1_x = snap(array_x + 2 * PITCH_X + UNIT / 2)
     offsets = {id(row_pair_low): snap(vg1_x - row_pair_low.width / 2), id(row_pair_high): snap(vg1_x - row_pair_high.width / 2),
                id(row_switch): snap(vg1_x - 6.0)}
-    pins, channels, y = [], [], 0.0
+    array_nets = ["vss", "vof", "nb", "na", o["n1"], o["nf"]]
+    channels, y = [], 0.0
     for row in rows:
         pins_of_row = row.draw(drawing, kit, offsets.get(id(row), 0.0), y)
         channels.append((row.channel, row.order, pins_of_row))
         y = row.channel + TRACK_PITCH * len(row.order) + 2.0
-        if row.kind == "pmos" and row.tap_net != rows[rows.index(row) + 1].tap_net:
+        if row.kind == "pmos" and row is not rows[-1] and row.tap_net != rows[rows.index(row) + 1].tap_net:
             y += 1.5  # wells on other nets (NW.b1), or NMOS beside a well
-    array_channel = y
-    array_nets = ["vg1", "vss", "vof", "nb", "na", o["n1"], o["nf"]]
-    array_y = snap(array_channel + TRACK_PITCH * len(array_nets) + 4.0)
+        if row is row_load:
+            array_channel = y
+            y = snap(y + TRACK_PITCH * len(array_nets) + 2.0)
+    array_y = snap(array_channel + TRACK_PITCH * len(array_nets) + 1.5)
     array_pins, array_box = draw_array(drawing, kit, array_x, array_y, roles, plates)
     # Cc beside the array: top plate on n1, bottom plate on nf
     cc_x = snap(array_box[2] + 4.0)
     drawing.place(kit[cc_key], cc_x, array_y)
     array_pins.append(top_landing(drawing, o["n1"], cc_x + 8.0, array_y - 2.0, array_y))
     array_pins.append(bottom_landing(drawing, o["nf"], cc_x + 20.0, array_y))
+    vg1_landing = next(pin for pin in array_pins if pin.net == "vg1")
+    array_pins.remove(vg1_landing)
     channels.append((array_channel, [net for net in array_nets if any(pin.net == net for pin in array_pins)], array_pins))
 
     # WIRING: stubs to tracks, tracks to trunks (Metal4, one a net), ports labelled on their trunks
@@ -380,7 +387,8 @@ def build(kit_folder):
     right = max(row.right for row in rows)
     trunk_nets = [net for net in PORTS] + sorted(net for net, ys in track_y.items() if len(ys) > 1 and net not in PORTS and net != "vg1")
     trunk_x = {net: snap(right + 3.0 + k * TRUNK_PITCH) for k, net in enumerate(trunk_nets)}
-    trunk_x["vg1"] = vg1_x
+    trunk_x["vg1"] = vg1_landing.x
+    track_y["vg1"].append(vg1_landing.y)
     if max(pin.x for pin in array_pins if pin.net in ("vg1", "vof", "nb", "na", "vss")) > right + 2.0:
         sys.exit("layout: a capacitor landing lies over the trunks")
     for base, order, channel_pins in channels:
@@ -395,7 +403,8 @@ def build(kit_folder):
                     drawing.box(METAL[2], pin.x - 0.12, pin.y - 0.145, pin.x + 0.12, ty + 0.145)
                     drawing.via(2, pin.x, ty)
                 else:
-                    drawing.box(METAL[4], pin.x - 0.15, ty - 0.145, pin.x + 0.15, pin.y + 0.145)
+                    low, high = sorted((ty, pin.y))
+                    drawing.box(METAL[4], pin.x - 0.15, min(low - 0.145, high - 0.5), pin.x + 0.15, high + 0.145)
                     drawing.via(3, pin.x, ty)
             if net in trunk_x and trunk_x[net] not in [pin.x for pin in channel_pins if pin.net == net and pin.level == 4]:
                 drawing.via(3, trunk_x[net], ty)
