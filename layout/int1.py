@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """int1, the first integrator (ip/int1.spice, ota1 of ip/ota1.spice), drawn with gdstk around the kit's PCells."""
 
+import datetime
 import json
 import os
 import subprocess
@@ -38,8 +39,11 @@ def snap(value):
 def make_pcells(request, folder):
     base = os.path.join(os.environ["PDK_ROOT"], KIT_PYTHON)
     sys.path[:0] = [base, os.path.join(base, "pycell4klayout-api", "source", "python")]
-    import pya
-    import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+    try:
+        import pya
+        import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+    except ImportError as error:
+        sys.exit(f"layout: the kit's PCells need KLayout's Python module (PYTHON_EXE names a Python that has it): {error}")
 
     library = pya.Library.library_by_name("SG13_dev")
     for key, (name, values) in json.loads(Path(request).read_text()).items():
@@ -308,7 +312,7 @@ def build(kit_folder):
     # NMOS mirror load M3 (a) and M4 (b) in 2.5 um halves, ABBA between dummies; M2
     halves = [n(2.5, 15, o["n4"] if one == "a" else o["n1"], o["n4"], "vss") for one in "abba"]
     row_load = Row(kit, "nmos", "vss", [n(2.5, 15, "vss", "vss", "vss"), *halves, n(2.5, 15, "vss", "vss", "vss"),
-                                         n(2.5, 3, "vo", o["n1"], "vss")])
+                                         n(2.5, 3, "vo", o["n1"], "vss")], first=[o["n1"], "vss", o["n4"]])
     # follower in four 5 um fingers; its sink Msk in six 2 um units around the diode Mnd, between dummies;
     # ota1's short NMOS switches
     sink = [n(2, 5, o["nf"], o["nb"], o["sk"]) for _ in range(3)]
@@ -331,7 +335,7 @@ def build(kit_folder):
     def pair_row(pattern):
         dummy = p(5.5, 5, o["ntail"], o["ntail"], o["ntail"])
         return Row(kit, "pmos", o["ntail"], [dummy, *[p(5.5, 5, pair[one][0], pair[one][1], o["ntail"]) for one in pattern], dummy],
-                   first=["vg1", "vcm"])
+                   first=["vg1", "vcm", o["n1"], o["ntail"], o["n4"]])
 
     row_pair_low, row_pair_high = pair_row("abba"), pair_row("baab")
     # int1's NMOS switches, the two on vg1 first; vg1's track lies nearest the devices, vss's next to it
@@ -385,10 +389,25 @@ def build(kit_folder):
         for index, net in enumerate(order):
             track_y.setdefault(net, []).append(snap(base + 0.15 + index * TRACK_PITCH))
     right = max(row.right for row in rows)
-    trunk_nets = [net for net in PORTS] + sorted(net for net, ys in track_y.items() if len(ys) > 1 and net not in PORTS and net != "vg1")
-    trunk_x = {net: snap(right + 3.0 + k * TRUNK_PITCH) for k, net in enumerate(trunk_nets)}
-    trunk_x["vg1"] = vg1_landing.x
+    # ports on trunks in a column right of the rows; vg1 on Ci1's landing; every other net that spans channels on
+    # a trunk of its own near the middle of its pins, which keeps the tracks of n1, n4 and ntail short
+    floor = -3.0
+    trunk_x = {net: snap(right + 3.0 + k * TRUNK_PITCH) for k, net in enumerate(PORTS)}
     track_y["vg1"].append(vg1_landing.y)
+    taken = [(x, floor, max(track_y.get(net, [floor + 2.0]))) for net, x in trunk_x.items()]
+    taken += [(vg1_landing.x, min(track_y["vg1"]), max(track_y["vg1"]))]
+    taken += [(pin.x, array_channel - 0.5, pin.y + 0.5) for pin in array_pins]
+    trunk_x["vg1"] = vg1_landing.x
+    spanning = [net for net, ys in track_y.items() if len(ys) > 1 and net not in trunk_x]
+    for net in sorted(spanning, key=lambda net: min(track_y[net]) - max(track_y[net])):
+        low, high = min(track_y[net]) - 0.5, max(track_y[net]) + 0.5
+        xs = sorted(pin.x for _, _, channel_pins in channels for pin in channel_pins if pin.net == net)
+        middle = xs[len(xs) // 2]
+        spot = next(snap(middle + sign * step * TRUNK_PITCH) for step in range(400) for sign in (1, -1)
+                    if all(abs(middle + sign * step * TRUNK_PITCH - x) >= TRUNK_PITCH or high < bottom or low > top
+                           for x, bottom, top in taken))
+        trunk_x[net] = spot
+        taken.append((spot, low, high))
     if max(pin.x for pin in array_pins if pin.net in ("vg1", "vof", "nb", "na", "vss")) > right + 2.0:
         sys.exit("layout: a capacitor landing lies over the trunks")
     for base, order, channel_pins in channels:
@@ -408,7 +427,6 @@ def build(kit_folder):
                     drawing.via(3, pin.x, ty)
             if net in trunk_x and trunk_x[net] not in [pin.x for pin in channel_pins if pin.net == net and pin.level == 4]:
                 drawing.via(3, trunk_x[net], ty)
-    floor = -3.0
     for net, x in trunk_x.items():
         ys = track_y.get(net, [])
         low = floor if net in PORTS else min(ys)
@@ -430,7 +448,7 @@ def main():
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "int1.gds"
     library = build(out.parent / "layout" / "pcells")
     out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out))
+    library.write_gds(str(out), timestamp=datetime.datetime(2000, 1, 1))  # the same file from the same script
     print(f"layout: wrote {out}")
 
 
