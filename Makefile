@@ -5,7 +5,7 @@ CFG   := signoff/ashmod.toml
 # one thread an ngspice run
 export OMP_NUM_THREADS := 1
 
-.PHONY: all deps gmid ctrl typical block test signoff soak pd-samples clean
+.PHONY: all deps gmid ctrl typical block test layout-rules signoff soak pd-samples clean
 
 all: ctrl
 
@@ -41,6 +41,11 @@ deps:
 # The project's own tests (measurement code and scripts).
 test: deps
 	$(PY) -m pytest -q tests
+
+# LU.b and the wide-line spacings of the kit, measured on int1's layout (build/int1.gds from layout/int1.py); the
+# target fails when that file is missing.
+layout-rules:
+	$(PY) scripts/layout_rules.py build/int1.gds
 
 # int1's layout: layout/int1.py draws build/int1.gds with gdstk around the kit's PCells, which it has KLayout's
 # Python ($PYTHON_EXE) generate one at a time; signoff/int1.toml judges it. gdstk comes from PyPI when missing.
