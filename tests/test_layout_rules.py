@@ -76,7 +76,8 @@ def turned_boxes(boxes, quarters):
 @pytest.mark.parametrize("quarters", [0, 1, 2, 3])
 @pytest.mark.parametrize("far, passed", [(19.9, True), (20.1, False)])
 def test_lu_b_straight(tmp_path, far, passed, quarters):
-    # tie to N+ would read about 1.5 um, the N+ length over 2 or twice it 10 or 40 um; drawn in four directions
+    # Measured from the tie to the N+ it would read 1.5 um, and a factor of 2 would give 10 or 40 um. The case is
+    # drawn in four directions.
     results = measure(tmp_path, turned_boxes(tie(-1, 0, 0, 1) + nplus(0.5, 0, far, 1), quarters))
     lu_b = results["LU.b"]
     assert lu_b.figure == pytest.approx(far, abs=0.002)
@@ -132,7 +133,7 @@ def test_lu_b_worst_of_two(tmp_path, side, near, far):
         x1, x2 = sorted((sign * 1.5, sign * (0.5 + reach)))
         return nplus(x1, 0, x2, 1)
 
-    # the nearer area is drawn first on the right, the farther one first on the left
+    # side 1 has the nearer area on the right and drawn first, side -1 the farther one
     near_area, far_area = span(side, near), span(-side, far)
     middle = tie(-0.5, 0, 0.5, 1)
     results = measure(tmp_path, near_area + middle + far_area if side > 0 else far_area + middle + near_area)
