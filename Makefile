@@ -25,7 +25,7 @@ build/ctrl/ashmod_ctrl.vvp: rtl/ashmod_ctrl.sv
 	iverilog -g2012 -o $@ build/ctrl/ashmod_ctrl_ts.sv
 
 # The main job: the whole circuit on transistors at the typical corner, its figures printed.
-typical: ctrl
+typical: ctrl layout
 	signoff sim $(CFG) mod --corner tt --samples 0
 
 # One block bench at one corner: make block BENCH=ota1_ol CORNER=tt
@@ -43,8 +43,8 @@ test: deps
 	$(PY) -m pytest -q tests
 
 # LU.b and the wide-line spacings of the kit, measured on int1's layout (build/int1.gds from layout/int1.py); the
-# target fails when that file is missing.
-layout-rules:
+# target draws it first.
+layout-rules: layout
 	$(PY) scripts/layout_rules.py build/int1.gds
 
 # int1's layout: layout/int1.py draws build/int1.gds with gdstk around the kit's PCells, which it has KLayout's
@@ -62,7 +62,7 @@ layout-png: layout
 # Soak (outside CI): the block soak decks and CI's decks at full length, each once more perturbed; every stop and
 # the stop rate go to doc/soak.md. PART=blocks or PART=decks runs one part.
 PART ?= all
-soak: ctrl
+soak: ctrl layout
 	$(PY) scripts/soak.py --part $(PART)
 
 # Crossings (outside CI). Each block's shortest bench runs once at the four corners of benches/crossings.toml,

@@ -5,7 +5,7 @@ stab1: first-integrator loop gain by Tian's probe at the vo/vof pins, integratin
 * pm = 180 + phase(T) at |T| = 1).
 * Operating point (R1): rsh = 0, rst 2 mV below the level where the series reset pair reaches 1 GOhm, found in
 * each phase by a DC sweep of rst from vdd down to 0.3 V (continuation: a plain op does not converge reliably above
-* ~5 GOhm; its transient fallback runs 100 ms). The pair's resistance (1/gds of each device, in series) and |vo - vcm| at the op are printed; the
+* ~5 GOhm; its transient fallback runs 100 ms). The pair's resistance (1/gds of each device of its replica, in series) and |vo - vcm| at the op are printed; the
 * op is checked against the sweep. An offset above 20 mV, a pair below 1 GOhm or an op that disagrees with the
 * sweep leaves the phase margin unprinted and ends in a failed measure.
 * Load: int2's sampling input, Cs2 = 0.25 pF (cap_cmim) through a short NMOS on p1, other plate at vcm.
@@ -42,9 +42,17 @@ Iprobe 0 vo dc 0 ac 0
 * next stage: Cs2 through its p1 switch
 XSn vof p1 cs2 0 sg13_lv_nmos w=0.5u l=0.13u
 XCs2 cs2 vcm cap_cmim w=12.91u l=12.91u
-* starting guesses for the high-impedance loop nodes
-.nodeset v(vo)=0.5 v(vof)=0.5 v(xdut.vg1)=0.5 v(xdut.nb)=0.5 v(xdut.nm)=0.5 v(xdut.xota.n1)=0.26
-+ v(xdut.xota.n4)=0.23 v(xdut.xota.ntail)=0.82 v(xdut.xota.nf)=0.3 v(ib)=0.83 v(xdut.xota.nb)=0.2
+* reset pair replica: the same devices with their terminals at vg1 and vof through ideal followers, outside the
+* loop. The pair's gds is read here because the extracted int1 renumbers its devices.
+Erep1 rv1 0 xdut.vg1 0 1
+Erep2 rv2 0 vof 0 1
+XRr1 rv1 rst rvm 0 sg13_lv_nmos w=0.45u l=0.15u ng=1
+XRr2 rvm rst rv2 0 sg13_lv_nmos w=0.45u l=0.15u ng=1
+* starting guesses for the high-impedance loop nodes, by their schematic names and by the flat names of the
+* extracted netlist (a nodeset on a node that does not exist is ignored with a warning)
+.nodeset v(vo)=0.5 v(vof)=0.5 v(xdut.vg1)=0.5 v(xdut.nb)=0.5 v(xdut.nm)=0.5 v(ib)=0.83
++ v(xdut.xota.n1)=0.26 v(xdut.xota.n4)=0.23 v(xdut.xota.ntail)=0.82 v(xdut.xota.nf)=0.3 v(xdut.xota.nb)=0.2
++ v(xdut.xota_n1)=0.26 v(xdut.xota_n4)=0.23 v(xdut.xota_ntail)=0.82 v(xdut.xota_nf)=0.3 v(xdut.xota_nb)=0.2
 .control
 * an op that Newton, gmin and source stepping cannot find falls to a transient op: make it 100 ms long (ten
 * times Ci1 x 1 GOhm), so it settles; the check against the continuation sweep guards the result
@@ -52,10 +60,10 @@ optran 1 1 1 50u 100m 0
 * scalars are kept in variables: every analysis makes a new plot; AC plots are ac1..ac4 in this order.
 set vd = "$&vddc"
 * ---- integrating phase (p2, p2e, dn on; p1, p1e off)
-* rst level: DC sweep from vdd down; the pair reaches 1 GOhm at rcross; hold rst 2 mV below it
-save all @n.xdut.xr1.nsg13_lv_nmos[gds] @n.xdut.xr2.nsg13_lv_nmos[gds]
+* rst level: DC sweep from vdd down; the pair (its replica) reaches 1 GOhm at rcross; hold rst 2 mV below it
+save all @n.xrr1.nsg13_lv_nmos[gds] @n.xrr2.nsg13_lv_nmos[gds]
 dc Vrst $vd 0.3 -0.005
-let rps = 1/@n.xdut.xr1.nsg13_lv_nmos[gds] + 1/@n.xdut.xr2.nsg13_lv_nmos[gds]
+let rps = 1/@n.xrr1.nsg13_lv_nmos[gds] + 1/@n.xrr2.nsg13_lv_nmos[gds]
 meas dc rcross when rps=1e9
 let rlev = rcross - 0.002
 meas dc vosweep find v(vo) at=rlev
@@ -63,7 +71,7 @@ set rl = "$&rlev"
 set vs = "$&vosweep"
 alter @Vrst[dc] = $rl
 op
-let rp = (1/@n.xdut.xr1.nsg13_lv_nmos[gds] + 1/@n.xdut.xr2.nsg13_lv_nmos[gds])/1e9
+let rp = (1/@n.xrr1.nsg13_lv_nmos[gds] + 1/@n.xrr2.nsg13_lv_nmos[gds])/1e9
 let off = abs(v(vo) - v(vcm))*1000
 let opsw = abs(v(vo) - $vs)*1000
 echo "rst_level1_v = $rl"
@@ -95,10 +103,10 @@ alter @Vdn[dc] = 0
 alter vprobe ac = 0
 alter iprobe ac = 0
 * ---- sampling phase
-* rst level: DC sweep from vdd down; the pair reaches 1 GOhm at rcross; hold rst 2 mV below it
-save all @n.xdut.xr1.nsg13_lv_nmos[gds] @n.xdut.xr2.nsg13_lv_nmos[gds]
+* rst level: DC sweep from vdd down; the pair (its replica) reaches 1 GOhm at rcross; hold rst 2 mV below it
+save all @n.xrr1.nsg13_lv_nmos[gds] @n.xrr2.nsg13_lv_nmos[gds]
 dc Vrst $vd 0.3 -0.005
-let rps = 1/@n.xdut.xr1.nsg13_lv_nmos[gds] + 1/@n.xdut.xr2.nsg13_lv_nmos[gds]
+let rps = 1/@n.xrr1.nsg13_lv_nmos[gds] + 1/@n.xrr2.nsg13_lv_nmos[gds]
 meas dc rcross when rps=1e9
 let rlev = rcross - 0.002
 meas dc vosweep find v(vo) at=rlev
@@ -106,7 +114,7 @@ set rl = "$&rlev"
 set vs = "$&vosweep"
 alter @Vrst[dc] = $rl
 op
-let rp = (1/@n.xdut.xr1.nsg13_lv_nmos[gds] + 1/@n.xdut.xr2.nsg13_lv_nmos[gds])/1e9
+let rp = (1/@n.xrr1.nsg13_lv_nmos[gds] + 1/@n.xrr2.nsg13_lv_nmos[gds])/1e9
 let off = abs(v(vo) - v(vcm))*1000
 let opsw = abs(v(vo) - $vs)*1000
 echo "rst_level2_v = $rl"
