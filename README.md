@@ -65,17 +65,23 @@ sign-off took 893 s of wall time (against the 30-minute aim) and 104 CPU-minutes
 
 Set-up on a fresh machine of this kind (the EDA tools and the IHP kit under PDK_ROOT are part of the machine):
 
-    make typical     # the main job: builds the sequencer and runs the whole circuit (mod) at the typical corner
+    make typical     # the main job: builds the sequencer and int1's layout, runs the whole circuit (mod) at tt
     make test        # the project's tests (installs pytest first): mod's, pd's and cmp_tr's measurements, the
-                     # soak's reading of runs, the Tian fragment, gm/ID sweep, netlist writer, results table
+                     # soak's reading of runs, the Tian fragment, gm/ID sweep, netlist writer, results table,
+                     # the layout rule measure
 
-`make signoff` runs the whole sign-off (`signoff run signoff/ashmod.toml`); `make gmid` writes the device tables;
+`make layout` draws int1 (layout/int1.py writes build/int1.gds with gdstk around the kit's PCells, installing
+gdstk from PyPI when it is missing); `make layout-rules` measures LU.b and the wide-line spacings on it; `make
+layout-png` renews doc/layout_int1.png. `make signoff` runs the whole sign-off (`signoff run signoff/ashmod.toml`);
+`make gmid` writes the device tables;
 `make block BENCH=NAME CORNER=C` runs one block bench (benches/blocks.toml). `make soak` (outside CI) runs the block soak decks and CI's decks at full length, each once more perturbed, and adds every
 stop and the stop rate to doc/soak.md; PART=blocks or PART=decks runs one part. `make crossings` (outside CI)
 runs each block's shortest bench at the five crossings of supply, temperature and passives (doc/crossings.md);
 `make pd-samples` runs pd on the 8 mismatch samples at tt and lists int2's reset error on each.
-CI (`.ci/run`) installs what it uses, builds, runs `make test`, then `signoff run` on every configuration in
-signoff/, prints signoff/pending and the sign-off's wall and CPU times, and fails on SIGNOFF FAIL or ERROR.
+CI (`.ci/run`) installs what it uses, builds the sequencer and int1's layout, runs `make test`, then `signoff run`
+on every configuration in signoff/ (ashmod.toml, whose benches simulate int1's extracted netlist, and int1.toml:
+DRC, LVS, extraction, pm_int1 on the extracted netlist and the layout faults), prints `make layout-rules`,
+signoff/pending and the sign-off's wall and CPU times, and fails on SIGNOFF FAIL or ERROR.
 
 ## Tools the project needs
 
@@ -84,16 +90,19 @@ signoff/, prints signoff/pending and the sign-off's wall and CPU times, and fail
   mismatch samples. Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
   everything that fails stands in signoff/pending.
 - ngspice (with the kit's OSDI models), Yosys (with read_slang), Icarus Verilog (mod runs the sequencer's RTL in
-  d_cosim, benches/ctrl_cosim.inc; pd runs its kit cells), Python 3 with pytest, GNU make.
+  d_cosim, benches/ctrl_cosim.inc; pd runs its kit cells), Python 3 with pytest and gdstk, KLayout's Python module
+  ($PYTHON_EXE, for the kit's PCells and the layout rule measure), GNU make.
 
 ## Layout of the project
 
 | folder | what |
 |---|---|
 | ip/ | one SPICE subcircuit a file: bias, ota1, int1, ota2, int2, cmp, clkgen and the top ashmod (sequencer and ashmod_core) |
+| layout/ | int1.py, the gdstk script that draws int1 around the kit's PCells |
+| faults/ | planted faults, patches that the sign-off applies to a copy (each says that it is a deliberate test bug) |
 | rtl/ | the sequencer, ashmod_ctrl.sv |
 | benches/ | plain ngspice decks: mod, pd, stab1, stab2, noise1 (locked), each block's own benches, the power-down breakdown (pd_blocks), the block soak decks; blocks.toml and crossings.toml configure them |
-| scripts/ | gm/ID table sweep, sequencer synthesis and its SPICE writer, the soak, the README's results table |
-| signoff/ | the sign-off configuration, the locked limits copy, the pending list |
+| scripts/ | gm/ID table sweep, sequencer synthesis and its SPICE writer, the soak, the README's results table, the layout rule measure, the layout PNG |
+| signoff/ | the sign-off configurations (ashmod.toml, int1.toml), the locked limits copy, the pending list |
 | tests/ | the project's own tests; tests/cases/ holds the inputs they write |
 | doc/ | design notes (design.md), design failures (failures.md), the review table (design_review.rst), the soak record (soak.md), the crossings (crossings.md), attempts at unmet figures (attempts/) |

@@ -266,8 +266,9 @@ Cs1 1.00 pF (25.78 um square), Ci1 10.0 pF (81.6 um square, top plate on vg1, bo
 (40 aF/um) included. S1: TG N W 2 L 0.5 / P W 4 L 0.5; DAC: P W 1 L 0.13 (dpb), N W 0.5 L 0.13 (dn); every
 device on vg1 or on Cs1's right plate is a short narrow NMOS (W 0.45 L 0.15, the on-in-stab1 p2e device W 0.39
 L 0.13); T-switch N W 0.45 L 0.15 (rst, rst, rsh). All reset and vg1 switches are NMOS and ota1 inverts en
-itself, so int1 needs no local complement of rst, rsh or en. Wire loads: cparasitic 20 fF on vg1, 30 fF on vo,
-10 fF on na and nb, 5 fF on each phase line used.
+itself, so int1 needs no local complement of rst, rsh or en. Ci1 and Cs1 are written as the 20 and 2 units of
+0.5 pF (18.2 um square) that the layout draws. The schematic carries no wire loads: every bench that uses int1
+simulates its extracted netlist (int1 layout, below).
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
@@ -292,6 +293,55 @@ reset pair reaches 1 GOhm (DC sweep of rst, continuation), vo loaded by a stand-
 
 ff_hot holds the least offset margin (16.7 mV against 20 mV). ss_cold takes several minutes (its sweep falls to
 transient ops below ~0.8 V of rst); tt and ff_hot about 30 s.
+
+stab1 reads the reset pair's resistance from a replica of the pair outside the loop, its terminals held at vg1
+and vof by ideal followers: the extracted int1 renumbers its devices, so the pair's own gds cannot be probed
+there. On the schematic at tt the replica gives the same rst level (0.678 V) and 70.6 deg.
+
+### int1 layout (layout/int1.py, doc/layout_int1.png)
+
+layout/int1.py draws int1 with gdstk around the kit's PCells, which it has KLayout's Python generate one at a time
+and rejects when a device comes out without contacts or a MIM without Vmim. Every device is a separate instance
+with ng = 1. We place six device rows under the capacitor array, which lies on Metal5 and TopMetal1 while the rows
+use Metal1 to Metal4 only:
+- the NMOS mirror load M3/M4 as ABBA halves between dummies, and M2;
+- the follower in four fingers and the sink Msk in six 2 um units around its diode Mnd, between dummies;
+- the PMOS mirror of 4/5 um units (Mpd, Mt, M5, Mb) interdigitated between dummies, with S1p and Sdp;
+- the input pair as an ABBA row over a BAAB row of 5.5/5 um units in its own well on ntail, dummies at both ends;
+- int1's NMOS switches, the two on vg1 first.
+
+Ci1 (20 units) and Cs1 (2 units, in the middle of a core row) sit inside a ring of 26 dummy units tied to vss, top
+plates on vg1 and nb, bottom plates on vof and na. Cc is beside the array. vg1 is one Metal4 line from Ci1's top
+plate landing down to the pair and the switches, with a vss track beside it. Inner nets run on Metal4 trunks of
+their own near their pins, so n1 and n4 are apart on every channel. Substrate and well ties run along every row,
+and all 22 ports are labelled on Metal4.
+
+| figure | value | run |
+|---|---|---|
+| area | 29,310 um2 (206.9 x 141.7 um) | `signoff run signoff/int1.toml` (lvs) |
+| DRC (kit KLayout deck), LVS | no violation; 54 devices and 22 ports match | the same |
+| wiring, all nets | 1211 fF | the same (pex, capacitance only) |
+| vg1 | 106.1 fF: 42.1 to vof, 30.6 to vss, 19.1 to ntail, 0.50 to rst, 0.47 to p2e, under 0.01 to the other phases | extracted netlist |
+| vo | 106.0 fF: 43.3 to vss, 28.6 to vdd, 10.1 to vof, 7.5 to en | extracted netlist |
+| n1 / n4 / ntail | 83 / 78 / 99 fF (n1 to n4 5.5 fF) | extracted netlist |
+| LU.b, wide-line spacing | farthest N+ point 6.12 um from a tie; smallest wide-line spaces 0.35 um (Metal1), 1.10 um (Metal5 over 10 um) | `make layout-rules` |
+
+stab1 on the extracted netlist (`signoff sim signoff/ashmod.toml stab1`, commit ee342c2):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pm_deg, extracted (schematic without wire loads at tt: 70.6) | 65.8 deg | 77.9 deg | 62.6 deg |
+| pm_hold_deg, extracted | 71.7 deg | 75.2 deg | 68.4 deg |
+
+The extracted loop has 4.8 deg less than the schematic at tt (which cause weighs most was not run apart). An
+earlier cut that ran every net to one trunk column coupled n1 and n4 by 61 fF and gave 62.2 deg at
+tt (Design failures, int1 layout).
+
+Faults of the layout (signoff/int1.toml): Ci1's plates swapped in the script fails LVS (caught). ota1's follower
+removed with Cc from the output, in the script and the schematic alike, drops pm_int1 to 31.4 deg at tt, 30.2 at
+ff_hot and 40.9 at ss_cold, but at ss_cold the rst sweep stops at 0.82 V, where ngspice's transient operating
+point fails (the 1 GOhm level, 0.860 V, was found before it), and the errors in the log make the sign-off count
+that corner as a crash and the fault as not caught (signoff/pending, int1:faults:follower_removed).
 
 ## ota2, int2, cmp, stab2
 

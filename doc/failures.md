@@ -132,7 +132,35 @@ signoff/ashmod.toml).
   whole, 0.625 at both, in 9 minutes three at once). The looser truncation test lets the step grow into the lead,
   p1's fall and the decision. Fix: trtol 7 (with xtrtol 7) and the sign-off's reltol 1e-4 in mod. A copy of mod cut
   at 190 us with a 500 ns step limit and the same tolerances stopped at 132.194 us, 6.5 ns after a falling edge;
-  the limit stays 100 ns (Attempts, mod's run time).
+  the limit stays 100 ns (Attempts, mod's run time). Later fix (commit 1424903): the same tolerances under the
+  phase-window step guard (benches/step_guard.inc), kept after a soak with no stop.
+- **mod with the extracted int1 stopped at tt at 210.321 us, 8.7 ns after a falling clock edge (first run with
+  int1's layout key, commit ee342c2, 2 ns guard spacing).** The stop repeated in a probe copy: outp and outn fell
+  together through 0.92 to 0.98 V (a decision in reset, near balance), di1 and di2 fell at 0.7 V/ns, g1_1 crossed
+  p1d's threshold and g1_2 crossed mid-rail, after steps that grew from 0.05 to 0.38 ns since the guard's
+  breakpoint 0.7 ns earlier. Copies cut at 400 us passed that point with each of: 1 ns guard spacing from 2 to 17
+  ns after the falling edge (114.8 CPU-seconds), 0.5 ns spacing (122.8), trtol 10 with reltol 2e-4 (133.5), or
+  trtol 20 with reltol 1e-4 (148.3). Fix: the 1 ns spacing there (commit 0149df6), with its soak on the extracted
+  netlist (doc/soak.md).
+
+## int1 layout
+
+- **DRC, M3.d and M4.d (minimum metal area).** vg1's Metal3 track in the array channel held only a landing and
+  its via (0.4 um long), and Cc's top-plate landing via sat 0.05 um from its n1 track. Fix: every track runs 0.4 um
+  past its end vias, and Metal4 stubs reach at least 0.5 um past the via.
+- **Area 50,603 um2 on the first cut** (about 30,000 planned), with the capacitor array placed above the device
+  rows. Fix: the array over the rows, which use Metal1 to Metal4 only, at a 20.5 um pitch: 29,310 um2.
+- **pm_int1 62.2 deg at tt on the extracted netlist of an earlier cut** (70.6 deg on the schematic). Every inner
+  net ran to one trunk column, so n1 and n4 lay side by side over about 130 um (61 fF between them). Fix: inner
+  nets on trunks of their own near their pins, n1 and n4 apart on every channel: 5.5 fF and 65.8 deg.
+- **stab1 could not run on the extracted netlist** ('no such vector as rps', then a reset level of -0.002 V): it
+  read the reset pair's gds from the devices xr1 and xr2, which the extraction renumbers. Fix: a replica pair in the
+  bench, its terminals at vg1 and vof through ideal followers, and nodesets under both the schematic's and the flat
+  names.
+- **The follower-removed fault is not caught at ss_cold** (signoff/int1.toml): pm_int1 falls to 31.4 / 40.9 / 30.2
+  deg (tt / ss_cold / ff_hot), but at ss_cold the rst sweep stops at 0.82 V where ngspice's transient operating
+  point fails, and the sign-off counts the errors in that log as a crash. Removing the follower's sink as well
+  left an operating point 16 mV from the sweep's, which stab1 refuses. Not fixed (signoff/pending).
 
 ## ota1, int1, stab1, noise1
 
