@@ -4,9 +4,13 @@ stab1: first-integrator loop gain by Tian's probe at the vo/vof pins, integratin
 * Loop gain and margin from Tian's two runs in benches/tian_pm.inc (T > 0 at low frequency for negative feedback;
 * pm = 180 + phase(T) at |T| = 1).
 * Operating point (R1): rsh = 0, rst 2 mV below the level where the series reset pair reaches 1 GOhm, found in
-* each phase by a DC sweep of rst from vdd down to 0.3 V (continuation: a plain op does not converge reliably above
-* ~5 GOhm; its transient fallback runs 100 ms). The pair's resistance (1/gds of each device of its replica, in series) and |vo - vcm| at the op are printed; the
-* op is checked against the sweep. An offset above 20 mV, a pair below 1 GOhm or an op that disagrees with the
+* each phase by a DC sweep of rst from vdd down (continuation: a plain op does not converge reliably above ~5 GOhm;
+* its transient fallback runs 100 ms). The sweep stops 25 mV below the level where a second replica of the pair,
+* both ends on the ideal 0.5 V source, reaches 1 GOhm (swept first, on its own gate source): deeper, vo runs to a
+* rail as the leakage into vg1 (about 8 pA at ss_cold) meets several GOhm, and a point can fail Newton and its
+* transient fallback (at ss_cold with ota1 without its follower, 38 mV below). The crossing moves from the
+* estimate by less than the 20 mV offset allowed below (7.6 mV at ss_cold). The pair's resistance (1/gds of each device of its replica, in series)
+* and |vo - vcm| at the op are printed; the op is checked against the sweep. An offset above 20 mV, a pair below 1 GOhm or an op that disagrees with the
 * sweep leaves the phase margin unprinted and ends in a failed measure.
 * Load: int2's sampling input, Cs2 = 0.25 pF (cap_cmim) through a short NMOS on p1, other plate at vcm.
 * Sources for vcm, vrefp, vrefn, vin through 1 kOhm; ib from a 0.25 uA sink; en = vdd.
@@ -33,7 +37,8 @@ Vp2e p2e 0 dc {vdd}
 Vp2eb p2eb 0 dc 0
 Vdpb dpb 0 dc {vdd}
 Vdn dn 0 dc {vdd}
-Vrst rst 0 dc 0
+* rst starts on (the pair conducting, ota1 in unity feedback): the op every sweep starts from
+Vrst rst 0 dc {vdd}
 Vrsh rsh 0 dc 0
 xdut vdd 0 vin vcm vrefp vrefn p1 p1b p1e p1eb p2 p2b p2e p2eb dpb dn rst rsh ib en vo vof int1
 * Tian's probe
@@ -48,6 +53,10 @@ Erep1 rv1 0 xdut.vg1 0 1
 Erep2 rv2 0 vof 0 1
 XRr1 rv1 rst rvm 0 sg13_lv_nmos w=0.45u l=0.15u ng=1
 XRr2 rvm rst rv2 0 sg13_lv_nmos w=0.45u l=0.15u ng=1
+* estimate replica: both ends on cm0 (0.5 V, ideal), gate on its own source rstx; it sets where the sweeps stop
+Vrstx rstx 0 dc {vdd}
+XRx1 cm0 rstx rxm 0 sg13_lv_nmos w=0.45u l=0.15u ng=1
+XRx2 rxm rstx cm0 0 sg13_lv_nmos w=0.45u l=0.15u ng=1
 * starting guesses for the high-impedance loop nodes, by their schematic names and by the flat names of the
 * extracted netlist (a nodeset on a node that does not exist is ignored with a warning)
 .nodeset v(vo)=0.5 v(vof)=0.5 v(xdut.vg1)=0.5 v(xdut.nb)=0.5 v(xdut.nm)=0.5 v(ib)=0.83
@@ -59,10 +68,18 @@ XRr2 rvm rst rv2 0 sg13_lv_nmos w=0.45u l=0.15u ng=1
 optran 1 1 1 50u 100m 0
 * scalars are kept in variables: every analysis makes a new plot; AC plots are ac1..ac4 in this order.
 set vd = "$&vddc"
+* ---- where the sweeps stop: the estimate replica's 1 GOhm level less 25 mV
+save all @n.xrx1.nsg13_lv_nmos[gds] @n.xrx2.nsg13_lv_nmos[gds]
+dc Vrstx $vd 0.3 -0.005
+let rpx = 1/@n.xrx1.nsg13_lv_nmos[gds] + 1/@n.xrx2.nsg13_lv_nmos[gds]
+meas dc rxcross when rpx=1e9
+let rstop = rxcross - 0.025
+set rs = "$&rstop"
+echo "rst_sweep_stop_v = $rs"
 * ---- integrating phase (p2, p2e, dn on; p1, p1e off)
 * rst level: DC sweep from vdd down; the pair (its replica) reaches 1 GOhm at rcross; hold rst 2 mV below it
 save all @n.xrr1.nsg13_lv_nmos[gds] @n.xrr2.nsg13_lv_nmos[gds]
-dc Vrst $vd 0.3 -0.005
+dc Vrst $vd $rs -0.005
 let rps = 1/@n.xrr1.nsg13_lv_nmos[gds] + 1/@n.xrr2.nsg13_lv_nmos[gds]
 meas dc rcross when rps=1e9
 let rlev = rcross - 0.002
@@ -105,7 +122,7 @@ alter iprobe ac = 0
 * ---- sampling phase
 * rst level: DC sweep from vdd down; the pair (its replica) reaches 1 GOhm at rcross; hold rst 2 mV below it
 save all @n.xrr1.nsg13_lv_nmos[gds] @n.xrr2.nsg13_lv_nmos[gds]
-dc Vrst $vd 0.3 -0.005
+dc Vrst $vd $rs -0.005
 let rps = 1/@n.xrr1.nsg13_lv_nmos[gds] + 1/@n.xrr2.nsg13_lv_nmos[gds]
 meas dc rcross when rps=1e9
 let rlev = rcross - 0.002

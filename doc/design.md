@@ -291,8 +291,9 @@ reset pair reaches 1 GOhm (DC sweep of rst, continuation), vo loaded by a stand-
 | rreset_gohm | 1.05 | 1.08 | 1.04 |
 | vo_offset_mv integrating / sampling (max 20) | 7.1 / 7.8 | 1.9 / 4.6 | 16.7 / 13.4 |
 
-ff_hot holds the least offset margin (16.7 mV against 20 mV). ss_cold takes several minutes (its sweep falls to
-transient ops below ~0.8 V of rst); tt and ff_hot about 30 s.
+ff_hot holds the least offset margin (16.7 mV against 20 mV). Each sweep of rst stops 25 mV below the level where
+a second replica of the pair, both ends on the ideal 0.5 V source, reaches 1 GOhm: further down vo runs to a rail
+and a point can find no operating point (Design failures, int1 layout). A run takes about 20 s at each corner.
 
 stab1 reads the reset pair's resistance from a replica of the pair outside the loop, its terminals held at vg1
 and vof by ideal followers: the extracted int1 renumbers its devices, so the pair's own gds cannot be probed
@@ -326,22 +327,21 @@ and all 22 ports are labelled on Metal4.
 | n1 / n4 / ntail | 83 / 78 / 99 fF (n1 to n4 5.5 fF) | extracted netlist |
 | LU.b, wide-line spacing | farthest N+ point 6.12 um from a tie; smallest wide-line spaces 0.35 um (Metal1), 1.10 um (Metal5 over 10 um) | `make layout-rules` |
 
-stab1 on the extracted netlist (`signoff sim signoff/ashmod.toml stab1`, commit ee342c2):
+stab1 on the extracted netlist (`signoff sim signoff/int1.toml stab1`, on b161801 with the sweep stop):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | pm_deg, extracted (schematic without wire loads at tt: 70.6) | 65.8 deg | 77.9 deg | 62.6 deg |
-| pm_hold_deg, extracted | 71.7 deg | 75.2 deg | 68.4 deg |
+| pm_hold_deg, extracted | 71.7 deg | 74.9 deg | 68.4 deg |
+| rst sweep stop (estimate replica's 1 GOhm level less 25 mV) | 0.653 V | 0.827 V | 0.462 V |
 
 The extracted loop has 4.8 deg less than the schematic at tt (which cause weighs most was not run apart). An
 earlier cut that ran every net to one trunk column coupled n1 and n4 by 61 fF and gave 62.2 deg at
 tt (Design failures, int1 layout).
 
-Faults of the layout (signoff/int1.toml): Ci1's plates swapped in the script fails LVS (caught). ota1's follower
-removed with Cc from the output, in the script and the schematic alike, drops pm_int1 to 31.4 deg at tt, 30.2 at
-ff_hot and 40.9 at ss_cold, but at ss_cold the rst sweep stops at 0.82 V, where ngspice's transient operating
-point fails (the 1 GOhm level, 0.860 V, was found before it), and the errors in the log make the sign-off count
-that corner as a crash and the fault as not caught (signoff/pending, int1:faults:follower_removed).
+Faults of the layout (`signoff run signoff/int1.toml`, on b161801 with the stab1 sweep stop): Ci1's plates
+swapped in the script fails LVS. ota1's follower removed with Cc from the output, in the script and the schematic
+alike, passes LVS and drops pm_int1 to 31.4 deg at tt, 40.9 at ss_cold and 30.2 at ff_hot. Both are caught.
 
 ## ota2, int2, cmp, stab2
 

@@ -157,10 +157,14 @@ signoff/ashmod.toml).
   read the reset pair's gds from the devices xr1 and xr2, which the extraction renumbers. Fix: a replica pair in the
   bench, its terminals at vg1 and vof through ideal followers, and nodesets under both the schematic's and the flat
   names.
-- **The follower-removed fault is not caught at ss_cold** (signoff/int1.toml): pm_int1 falls to 31.4 / 40.9 / 30.2
-  deg (tt / ss_cold / ff_hot), but at ss_cold the rst sweep stops at 0.82 V where ngspice's transient operating
-  point fails, and the sign-off counts the errors in that log as a crash. Removing the follower's sink as well
-  left an operating point 16 mV from the sweep's, which stab1 refuses. Not fixed (signoff/pending).
+- **The follower-removed fault was not caught at ss_cold** (signoff/int1.toml): pm_int1 fell to 31.4 / 40.9 / 30.2
+  deg (tt / ss_cold / ff_hot), but at ss_cold the rst sweep stopped at 0.82 V, where ngspice's transient operating
+  point failed, and the sign-off counted the errors in that log as a crash. Cause: below the 1 GOhm level (0.860 V)
+  the leakage into vg1 (about 8 pA) across the rising pair resistance runs vo to a rail (0.74 V at 0.825 V of rst),
+  and without the follower the next point found no operating point. Removing the follower's sink as well left an
+  operating point 16 mV from the sweep's, which stab1 refuses. Fix: the sweep stops 25 mV below the 1 GOhm level of
+  a second replica of the pair on the ideal 0.5 V source (0.827 V at ss_cold), swept first. The fault now gives
+  31.4 / 40.9 / 30.2 deg without an error, and the design's figures did not move by more than 0.3 deg.
 
 ## ota1, int1, stab1, noise1
 
