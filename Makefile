@@ -37,6 +37,7 @@ block: ctrl
 # Python packages the tests import; the EDA tools and the kit are part of the machine.
 deps:
 	$(PY) -c "import pytest" 2>/dev/null || $(PY) -m pip install -q --disable-pip-version-check pytest
+	$(PY) -c "import numpy" 2>/dev/null || $(PY) -m pip install -q --disable-pip-version-check numpy
 
 # The project's own tests (measurement code and scripts).
 test: deps
