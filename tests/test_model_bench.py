@@ -1,4 +1,5 @@
-"""Tests of the model and agree command benches' own steps (scripts/model_bench.py)."""
+"""Tests of the model and agree command benches' own steps (scripts/model_bench.py) and of the SNDR-against-level
+record (scripts/model_sweep.py)."""
 import os
 import sys
 
@@ -6,6 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import model_bench  # noqa: E402
+import model_sweep  # noqa: E402
 
 
 def test_figures_reads_names_and_numbers():
@@ -84,3 +86,24 @@ def test_model_without_density_fails(monkeypatch):
     monkeypatch.setattr(model_bench, "model", lambda arguments, log: ("", {"ones_count": 80.0}))
     with pytest.raises(model_bench.BenchError, match="no ones_density"):
         model_bench.bench_agree({"SIGNOFF_DIR": "/nowhere"})
+
+
+# SNDR AGAINST LEVEL RECORD
+
+
+def test_sweep_reads_every_level_in_its_order():
+    text = "sndr_db_at_m6 = 78.5\nsndr_db_at_m1 = 70.25\nsndr_db_at_m80 = 2.5\nsndr_db_at_m0p5 = 60\n"
+    assert model_sweep.read_sweep(text, (-1, -6, -80)) == [70.25, 78.5, 2.5]
+    assert model_sweep.read_sweep(text, (-0.5,)) == [60.0]
+
+
+def test_sweep_missing_level_fails():
+    with pytest.raises(ValueError, match="-3"):
+        model_sweep.read_sweep("sndr_db_at_m6 = 78.5\n", (-6, -3))
+
+
+def test_record_shows_a_failed_corner():
+    levels = len(model_sweep.LEVELS)
+    text = model_sweep.record({"tt": [1.0] * levels, "ss_cold": "no parameters", "ff_hot": [2.0] * levels}, "run x")
+    assert "| -6 | 1.0 dB | - | 2.0 dB |" in text
+    assert "- ss_cold: no parameters" in text
