@@ -24,7 +24,6 @@ RULES = (
     ("leak2", lambda p: 0 <= p["leak2"] < 1, "must lie in [0, 1)"),
     ("g_off1_s", lambda p: p["g_off1_s"] >= 0, "must not be negative"),
     ("cs1_f", lambda p: p["cs1_f"] > 0, "must be above 0"),
-    ("hyst_cmp_v", lambda p: p["hyst_cmp_v"] >= 0, "must not be negative"),
     ("vn_flicker_v", lambda p: p["vn_flicker_v"] >= 0, "must not be negative"),
     ("vn_white_v", lambda p: p["vn_white_v"] >= 0, "must not be negative"),
 ) + tuple((name, lambda p, name=name: p[name] >= 0, "must not be negative") for name in RON_NAMES)

@@ -35,7 +35,9 @@ transferred in the next period. Only its dependence on vin and its effect on the
 Every entry must be present once, as `name = value` in SI units. Lines starting with `*` or `#` are comments.
 A missing, repeated, unknown or non-numeric entry stops the model with a message that names the entry and its
 line. A value out of its range also stops it, so a slipped unit prefix is caught (cs1_f at or below 0, t_p1_s
-not inside the period, leak1 or leak2 outside 0 to 1, a negative resistance, conductance, hysteresis or noise).
+not inside the period, leak1 or leak2 outside 0 to 1, a negative resistance, conductance or noise). A negative
+hysteresis is allowed: the comparator's memory may favour the other decision, and a hysteresis below the
+threshold search's resolution (about 0.5 uV) reads with either sign.
 
 | name | meaning | ideal |
 |---|---|---|
@@ -54,7 +56,7 @@ not inside the period, leak1 or leak2 outside 0 to 1, a negative resistance, con
 | leak2 | int2 leakage a cycle | 0 |
 | inj2_v | int2 DC step a cycle (V) | 0 |
 | vos_cmp_v | comparator input offset (V) | 0 |
-| hyst_cmp_v | comparator hysteresis (V), the threshold moves by half of it to favour the last decision | 0 |
+| hyst_cmp_v | comparator hysteresis (V), the threshold moves by half of it to favour the last decision (negative: the other one) | 0 |
 | vn_flicker_v | ota1 flicker noise, input-referred rms over 1 to 250 Hz (V) | 0 |
 | vn_white_v | ota1 wideband noise sampled at the end of p2, input-referred rms a sample (V) | 0 |
 | ron_s1_100mv to ron_s1_900mv | S1 on-resistance at vin = 0.1 to 0.9 V (Ohm), 0 for an ideal switch | 0 |
