@@ -5,7 +5,7 @@ CFG   := signoff/ashmod.toml
 # one thread an ngspice run
 export OMP_NUM_THREADS := 1
 
-.PHONY: all deps gmid ctrl typical block test layout-rules signoff soak pd-samples clean
+.PHONY: all deps gmid ctrl typical block test layout-rules signoff soak pd-samples model-sweep clean
 
 all: ctrl
 
@@ -115,6 +115,11 @@ pd-samples: ctrl
 	done; \
 	echo "pd-samples: $$over of $(PD_SAMPLES) samples above the 5 mV of int_settle" | tee -a $$out; \
 	[ $$missing -eq 0 ] && exit $$status; exit 1
+
+# SNDR against input level from the model at tt, ss_cold and ff_hot (outside CI), each corner on the parameters
+# that the model bench measures there; the record is doc/model_sweep.md, failures too.
+model-sweep: deps ctrl layout
+	$(PY) scripts/model_sweep.py
 
 # The whole sign-off, every configuration.
 signoff: ctrl

@@ -344,3 +344,20 @@ signoff/ashmod.toml).
 - clkgen, third cut: the limiter stages (10 fF of cap_cmim on each node) ran faster than planned, about 2.2 ns a
   stage: gap 19 ns and lead 4.6 ns at tt with two lead stages, the lead near its 3 ns floor. Fix: a third lead
   stage, its output through one inverter (parity): lead 7.0 / 10.4 / 5.6 ns (tt / ss_cold / ff_hot).
+
+## Loop model parameters
+
+- **int1's fit gave leak1 = 0.163 and a1 = 0.122 with a residual of 38 mV, and the model 40.3 dB at tt** (model
+  bench, first run, circuit of 8afc299 with int1 extracted). Cause: model_int1's ideal comparator compared the held
+  x1 with a live threshold, a slow sine, so y flipped inside p2 whenever the threshold crossed the held value; the
+  DAC switched in mid-transfer and a few steps of 0.3 V entered the fit. int2's deck had the same fault (one step
+  of -80 mV). Fix: both decks hold x minus the threshold in the gap after p1 and decide on the held difference.
+  The fit's residual fell to 187 uV (int1) and 6 uV (int2), and the model read 70.5 dB.
+- **The int1 fit found k2_1 = 2.6e-4 and cost the model 5.4 dB** (same circuit, second run). Cause: x1 was read
+  0.1 us before the end of the period, just after p2 fell, where vo still carried a kick of about 4 mV from the
+  phase edges that depends on the step. Fix: x1 (and x2 in int2's deck) is read late in p2, 80 ns before p2e
+  falls, which is the value int2 samples in the next p1. The residual fell to 15 uV, k2_1 to 7e-6, and the model
+  read 76.7 dB at tt.
+- The comparator's hysteresis read -0.23 uV at ss_cold against a search resolution of 0.49 uV, and the model's
+  range check stopped on it. A hysteresis below the search's resolution has no defined sign, and a comparator whose
+  memory favours the other decision is a circuit the equation describes, so the model now takes either sign.
