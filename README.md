@@ -77,7 +77,9 @@ layout-png` renews doc/layout_int1.png. `make signoff` runs the whole sign-off (
 `make block BENCH=NAME CORNER=C` runs one block bench (benches/blocks.toml). `make soak` (outside CI) runs the block soak decks and CI's decks at full length, each once more perturbed, and adds every
 stop and the stop rate to doc/soak.md; PART=blocks or PART=decks runs one part. `make crossings` (outside CI)
 runs each block's shortest bench at the five crossings of supply, temperature and passives (doc/crossings.md);
-`make pd-samples` runs pd on the 8 mismatch samples at tt and lists int2's reset error on each.
+`make pd-samples` runs pd on the 8 mismatch samples at tt and lists int2's reset error on each. `make model-sweep`
+(outside CI) runs the model bench at tt, ss_cold and ff_hot and the model's SNDR against input level on each
+corner's parameters (doc/model_sweep.md).
 CI (`.ci/run`) installs what it uses, builds the sequencer and int1's layout, runs `make test`, then `signoff run`
 on every configuration in signoff/ (ashmod.toml, whose benches simulate int1's extracted netlist, and int1.toml:
 DRC, LVS, extraction, pm_int1 on the extracted netlist and the layout faults), prints `make layout-rules`,
@@ -90,7 +92,7 @@ signoff/pending and the sign-off's wall and CPU times, and fails on SIGNOFF FAIL
   mismatch samples. Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
   everything that fails stands in signoff/pending.
 - ngspice (with the kit's OSDI models), Yosys (with read_slang), Icarus Verilog (mod runs the sequencer's RTL in
-  d_cosim, benches/ctrl_cosim.inc; pd runs its kit cells), Python 3 with pytest and gdstk, KLayout's Python module
+  d_cosim, benches/ctrl_cosim.inc; pd runs its kit cells), Python 3 with pytest, NumPy and gdstk, KLayout's Python module
   ($PYTHON_EXE, for the kit's PCells and the layout rule measure), GNU make.
 
 ## Layout of the project
@@ -99,10 +101,11 @@ signoff/pending and the sign-off's wall and CPU times, and fails on SIGNOFF FAIL
 |---|---|
 | ip/ | one SPICE subcircuit a file: bias, ota1, int1, ota2, int2, cmp, clkgen and the top ashmod (sequencer and ashmod_core) |
 | layout/ | int1.py, the gdstk script that draws int1 around the kit's PCells |
+| model/ | the loop model in numpy (`python3 -m model sndr|density|sweep`), its equations in doc/model.md |
 | faults/ | planted faults, patches that the sign-off applies to a copy (each says that it is a deliberate test bug) |
 | rtl/ | the sequencer, ashmod_ctrl.sv |
-| benches/ | plain ngspice decks: mod, pd, stab1, stab2, noise1 (locked), each block's own benches, the power-down breakdown (pd_blocks), the block soak decks; blocks.toml and crossings.toml configure them |
-| scripts/ | gm/ID table sweep, sequencer synthesis and its SPICE writer, the soak, the README's results table, the layout rule measure, the layout PNG |
+| benches/ | plain ngspice decks: mod, pd, stab1, stab2, noise1 (locked), the model's parameter decks (model_*), each block's own benches, the power-down breakdown (pd_blocks), the block soak decks; blocks.toml and crossings.toml configure them |
+| scripts/ | the command benches model and agree (model_bench.py, model_params.py), the model sweep, gm/ID table sweep, sequencer synthesis and its SPICE writer, the soak, the README's results table, the layout rule measure, the layout PNG |
 | signoff/ | the sign-off configurations (ashmod.toml, int1.toml), the locked limits copy, the pending list |
 | tests/ | the project's own tests; tests/cases/ holds the inputs they write |
 | doc/ | design notes (design.md), design failures (failures.md), the review table (design_review.rst), the soak record (soak.md), the crossings (crossings.md), attempts at unmet figures (attempts/) |

@@ -102,6 +102,34 @@ or a record that the measure cannot use ends with a message and a non-zero exit.
 | `python3 -m model density --params FILE --vin VOLTS [--seed 1]` | ones_count and ones_density of the 128 counted bits |
 | `python3 -m model sweep --params FILE --levels -60,-40,... [--seed 1] [--periods 65536]` | sndr_db_at_m60 and so on, one a level (m for minus, p for a decimal point) |
 
+## Parameters from the blocks
+
+The command bench `model` (scripts/model_bench.py, parameters by scripts/model_params.py) runs short block
+simulations through signoff's header and netlist at the corner, so int1 is the extracted one wherever signoff has
+its layout. Each deck prints a table or a line that the script reads; a deck that stops, prints an error or leaves
+out a figure gives no parameter file and no SNDR.
+
+| deck | circuit | parameters |
+|---|---|---|
+| model_s1 | replicas of S1 and of the off switches on vg1, sized as int1's devices (the script checks the sizes against the netlist simulated) | ron_s1_100mv to ron_s1_900mv, g_off1_s (p2e switch and the reset pair's inner device, 2 mV across) |
+| (netlist) | Cs1's cap_cmim units found in the netlist, measured by a small AC current | cs1_f |
+| model_flicker | ota1 as a follower loaded as in p2 (noise1's circuit) | vos1_v, vn_flicker_v (1 to 250 Hz less the white floor) |
+| model_noise | int1 with its phases held at their p2 levels, the reset pair near 1 GOhm | vn_white_v, the .noise total at vg1 from 1 kHz to 10 MHz |
+| model_cmp | the comparator as cmp_tr drives it, two threshold searches (after a 0, after a 1) | vos_cmp_v, hyst_cmp_v |
+| model_int1 | int1 in a first-order loop with an ideal sampled comparator, a new input level each period, 120 periods | a1, k2_1, k3_1, leak1, inj1_v (least squares on the steps, with vs from S1's Ron(vin)) |
+| model_int2 | int2 driven by stepped x1 levels in the same kind of loop, 80 periods | a2, b2, leak2, inj2_v |
+
+vn_white_v is an estimate: a clocked circuit has no small-signal noise, so the deck freezes p2 and takes the noise
+that vg1 carries within the loop's band as the sample that the end of p2 holds. The int1 and int2 steps come from
+transients with the real DAC steps, so the kick on vg1 and x1 at the start of p2, the slewing and the recovery are
+in a1, k2_1 and k3_1, not only the small-signal bandwidth. x1 and x2 are read late in p2, 80 ns before p2e falls.
+Each fit starts at period 2, after the reset's charge injection has settled. The parameter file keeps the fits'
+residuals and the measures' resolution as comments.
+
+The command bench `agree` runs the same parameter decks, then one whole-circuit run built from benches/mod.sp at
+vcm + 100 mV from enable, and the model's `density` at the same input with the same start (reset released on
+period 16, the 128 bits after valid counted). It prints density_transistors, density_model and density_err.
+
 ## Figures
 
 Model figures at commit 95a6ec1, seed 1 unless named, from tests/cases/model/ideal.params (the ideal values with
