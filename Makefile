@@ -5,7 +5,7 @@ CFG   := signoff/ashmod.toml
 # one thread an ngspice run
 export OMP_NUM_THREADS := 1
 
-.PHONY: all deps gmid ctrl typical block test layout-rules signoff soak pd-samples model-sweep clean
+.PHONY: all deps gmid ctrl typical block test layout-rules signoff soak pd-samples model-sweep int1-sine int1-fullscale clean
 
 all: ctrl
 
@@ -120,6 +120,16 @@ pd-samples: ctrl
 # that the model bench measures there; the record is doc/model_sweep.md, failures too.
 model-sweep: deps ctrl layout
 	$(PY) scripts/model_sweep.py
+
+# int1's records (outside CI), each in its section of doc/int1_records.md, failures too: a -6 dBFS sine in a
+# first-order loop at ss_cold against the model's int1 equation on that corner's model bench parameters, and
+# full-scale DAC steps at ff_hot with the kick on vg1 and the junctions there. The runs go to RECORDS_OUT/TARGET.
+RECORDS_OUT ?= build/int1_records
+int1-sine: deps ctrl layout
+	$(PY) scripts/int1_records.py int1-sine --out $(RECORDS_OUT)/int1-sine
+
+int1-fullscale: deps layout
+	$(PY) scripts/int1_records.py int1-fullscale --out $(RECORDS_OUT)/int1-fullscale
 
 # The whole sign-off, every configuration.
 signoff: ctrl
