@@ -155,6 +155,10 @@ def sine_figures(rows, p, cycles=SINE_CYCLES, span=SINE_SPAN):
             found[f"{key}{label}"] = parts[key]
         found[f"signal_v{label}"] = parts["signal_v"]
 
+    with_term = x1[1:] - model_steps(p, vin, vdac, x1, True)
+    without_term = x1[1:] - model_steps(p, vin, vdac, x1, False)
+    found["settling_effect_v"] = float(np.max(np.abs(with_term - without_term)[-span:]))
+
     # the step that S1 puts on na in p1 (vin less the DAC level left there), against the residual
     residual = (x1[1:] - model_steps(p, vin, vdac, x1, True))[-span:]
     p1_step = (vin[1:] - vdac[:-1])[-span:]
@@ -173,13 +177,14 @@ def judge_sine(found, limit=HARMONIC_LIMIT_DBC, margin=FLOOR_MARGIN):
         bound = dbc(value + margin * floor, signal)
         if found[f"h{order}_dbc"] > limit:
             passed = False
-            reasons.append(f"harmonic {order} at {found[f'h{order}_dbc']:.1f} dBc is above {limit} dBc")
+            reasons.append(f"Harmonic {order} is at {found[f'h{order}_dbc']:.1f} dBc, above {limit} dBc.")
         elif bound > limit:
             passed = False
-            reasons.append(f"harmonic {order} is undecided: {found[f'h{order}_dbc']:.1f} dBc, but with twice the "
-                           f"floor {bound:.1f} dBc, above {limit} dBc")
+            reasons.append(f"Harmonic {order} is undecided. It is at {found[f'h{order}_dbc']:.1f} dBc, but with "
+                           f"twice the floor added at {bound:.1f} dBc, above {limit} dBc.")
         else:
-            reasons.append(f"harmonic {order} at most {bound:.1f} dBc with twice the floor, below {limit} dBc")
+            reasons.append(f"Harmonic {order} is at most {bound:.1f} dBc with twice the floor added, below "
+                           f"{limit} dBc.")
     return passed, reasons
 
 
@@ -242,8 +247,9 @@ def fullscale_figures(rows):
 def judge_fullscale(found):
     """The junctions on vg1 and nb stay off: neither node goes below vss (0 V) in any period after the first."""
     passed = found["vg1_min"] >= 0 and found["nb_min"] >= 0
-    reasons = [f"lowest v(vg1) in p2 {found['vg1_min'] * 1e3:.1f} mV, lowest v(nb) {found['nb_min'] * 1e3:.1f} mV "
-               + ("(no junction on vg1 or nb forward-biased)" if passed else "(a junction on vg1 or nb forward-biased)")]
+    outcome = "no junction on vg1 or nb is" if passed else "a junction on vg1 or nb is"
+    reasons = [f"The lowest v(vg1) in p2 is {found['vg1_min'] * 1e3:.1f} mV and the lowest v(nb) "
+               f"{found['nb_min'] * 1e3:.1f} mV, so {outcome} forward-biased."]
     return passed, reasons
 
 
@@ -363,7 +369,8 @@ def sine_section(found, passed, reasons):
         f"The signal step a1 A is {found['signal_v'] * 1e3:.3f} mV (A = {found['amplitude_v'] * 1e3:.2f} mV, "
         f"a1 = {p['a1']:.6f}). Over the run x1 - vcm spans {found['x1_low_v'] * 1e3:.1f} to "
         f"{found['x1_high_v'] * 1e3:.1f} mV. The model's parameters give S1 at most {ron / 1e3:.2f} kOhm, so the "
-        f"largest exp(-t_p1_s / tau) over the run is {found['settling_max']:.3g}. The component at the fundamental "
+        f"largest exp(-t_p1_s / tau) over the run is {found['settling_max']:.3g}, and leaving the settling term out "
+        f"moves the residual by at most {found['settling_effect_v'] * 1e6:.3g} uV. The component at the fundamental "
         "moves the gain and phase of the signal only.",
         "",
         f"The residual against the step that S1 puts on na in p1 (vin less the DAC level of the period before) has "
@@ -413,7 +420,7 @@ def section(target, corner, command, ran_on, seconds, cpu_seconds, body, passed,
     lines = [f"## {target}", "",
              f"`{command}` at {corner}, {ran_on}. Run time {seconds / 60:.1f} min wall, "
              f"{cpu_seconds / 60:.1f} CPU-minutes.", "",
-             f"Result: **{verdict}**. " + "; ".join(reasons) + ".", ""]
+             f"Result: **{verdict}**. " + " ".join(reasons), ""]
     return lines + body
 
 

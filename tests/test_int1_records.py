@@ -81,6 +81,7 @@ def test_settling_term_left_out():
     left = (p["a1"] * (previous - rows["vin"]) * math.exp(-7.4))[1:][-records.SINE_SPAN:]
     assert found["rms_v_no_settling"] == pytest.approx(float(np.sqrt(np.mean(left ** 2))), rel=1e-6)
     assert found["settling_max"] == pytest.approx(math.exp(-7.4), rel=1e-9)
+    assert found["settling_effect_v"] == pytest.approx(float(np.max(np.abs(left))), rel=1e-6)
 
 
 def test_slope_on_the_p1_step_keeps_its_sign():
