@@ -2,6 +2,43 @@
 
 Written by scripts/soak.py (`make soak`); the newest soak comes first.
 
+## Soak of commit 8afc299 (decks)
+
+Run by `scripts/soak.py` on 2026-12-27, one ngspice thread a run, 8 at once, step limit as each deck sets; 30 runs, 64.38 simulated ms, 0 stops, 0 runs that ended in another error. Stop rate 0.000 per simulated ms, 95 % upper bound 0.047 per ms. Wall time 50 min.
+
+| job | run | perturbation | seed | reached (ms) | result | stop site | wall (min) |
+|---|---|---|---|---|---|---|---|
+| mod_ff_hot | ff_hot | - | - | 2.547 | whole |  | 10.9 |
+| mod_ff_hot_moved | ff_hot_shift_3n | shift 3n | - | 2.547 | whole |  | 11.3 |
+| mod_samples | tt | - | - | 2.547 | whole |  | 11.6 |
+| mod_samples | tt_sample_1 | - | - | 2.547 | whole |  | 11.5 |
+| mod_samples | tt_sample_2 | - | - | 2.547 | whole |  | 11.5 |
+| mod_samples | tt_sample_3 | - | - | 2.547 | whole |  | 11.7 |
+| mod_samples | tt_sample_4 | - | - | 2.547 | whole |  | 11.9 |
+| mod_samples | tt_sample_5 | - | - | 2.547 | whole |  | 11.4 |
+| mod_samples | tt_sample_6 | - | - | 2.547 | whole |  | 11.9 |
+| mod_samples | tt_sample_7 | - | - | 2.547 | whole |  | 11.9 |
+| mod_samples | tt_sample_8 | - | - | 2.547 | whole |  | 11.5 |
+| mod_samples_moved | tt_shift_3n | shift 3n | 2 | 2.547 | whole |  | 15.8 |
+| mod_samples_moved | tt_shift_3n_sample_20001 | shift 3n | 2 | 2.547 | whole |  | 16.1 |
+| mod_samples_moved | tt_shift_3n_sample_20002 | shift 3n | 2 | 2.547 | whole |  | 15.7 |
+| mod_samples_moved | tt_shift_3n_sample_20003 | shift 3n | 2 | 2.547 | whole |  | 16.2 |
+| mod_samples_moved | tt_shift_3n_sample_20004 | shift 3n | 2 | 2.547 | whole |  | 15.8 |
+| mod_samples_moved | tt_shift_3n_sample_20005 | shift 3n | 2 | 2.547 | whole |  | 15.6 |
+| mod_samples_moved | tt_shift_3n_sample_20006 | shift 3n | 2 | 2.547 | whole |  | 15.9 |
+| mod_samples_moved | tt_shift_3n_sample_20007 | shift 3n | 2 | 2.547 | whole |  | 15.9 |
+| mod_samples_moved | tt_shift_3n_sample_20008 | shift 3n | 2 | 2.547 | whole |  | 16.3 |
+| mod_ss_cold | ss_cold | - | - | 2.547 | whole |  | 10.2 |
+| mod_ss_cold_moved | ss_cold_shift_3n | shift 3n | - | 2.547 | whole |  | 9.9 |
+| mod_tt | tt | - | - | 2.547 | whole |  | 10.7 |
+| mod_tt_moved | tt_shift_3n | shift 3n | - | 2.547 | whole |  | 11.3 |
+| pd_ff_hot | ff_hot | - | - | 0.540 | whole |  | 9.8 |
+| pd_ff_hot_moved | ff_hot_shift_3n | shift 3n | - | 0.540 | whole |  | 10.2 |
+| pd_ss_cold | ss_cold | - | - | 0.540 | whole |  | 10.2 |
+| pd_ss_cold_moved | ss_cold_shift_3n | shift 3n | - | 0.540 | whole |  | 9.7 |
+| pd_tt | tt | - | - | 0.540 | whole |  | 9.4 |
+| pd_tt_moved | tt_shift_3n | shift 3n | - | 0.540 | whole |  | 9.1 |
+
 ## Soak of commit 1424903 (decks)
 
 Run by `scripts/soak.py` on 2026-12-27, one ngspice thread a run, 8 at once, step limit as each deck sets; 30 runs, 64.38 simulated ms, 0 stops, 0 runs that ended in another error. Stop rate 0.000 per simulated ms, 95 % upper bound 0.047 per ms. Wall time 36 min.
