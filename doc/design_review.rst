@@ -6,7 +6,8 @@ the first round, R10 to R16 of the second, R17 to R19 of the reading of the revi
 the second reading of the plan, G1 and G2 of the review of one change to the plan (the sequencer on its own
 supply), and C1 to C3 of the review of the clock generator with short chains, each with what the project does,
 the run or test that shows it and its status. Figures are
-schematic simulations (kit models, estimated wire loads, no layout); each names its bench, corner and run.
+simulations with the kit's models; each names its bench, corner and run, and says whether int1 was the schematic
+(with estimated wire loads) or the extracted layout. Model figures say so.
 Design notes and Design failures (doc/) hold the longer stories.
 
 .. list-table::
@@ -29,10 +30,13 @@ Design notes and Design failures (doc/) hold the longer stories.
      - handled; the ff_hot offset of stab1 is the tightest (16.7 of 20 mV)
    * - R2
      - the noise budget left out ota1's white noise sampled each p2; slew target inconsistent with weak inversion
-     - Cc = 2.0 pF; slew target 0.2 V/us; flicker 8.6 uV at tt against the 10 uV target. The model's
-       sampled-white-noise term belongs to the model, not built yet.
-     - ota1_slew: 0.27 / 0.24 V/us up / down at tt, >= 0.23 at every corner; noise1: 8.64 uV at tt.
-     - partly: slew and flicker done; the model's sampled term pending (model)
+     - Cc = 2.0 pF; slew target 0.2 V/us; flicker 8.6 uV at tt against the 10 uV target. The model adds
+       ota1's wideband noise as a sample each p2 (vn_white_v, the .noise total at vg1 with p2 held, 1 kHz to
+       10 MHz, int1 extracted) beside its flicker and Cs1's kT/C.
+     - ota1_slew: 0.27 / 0.24 V/us up / down at tt, >= 0.23 at every corner; noise1: 8.64 uV at tt. Model bench
+       (int1 extracted, decks of f70b12a): vn_white_v 148 / 152 / 173 uV at tt / ss_cold / ff_hot; at tt the
+       model gives 76.7 dB, and 79.3 dB with that term at zero (sndr_tt in signoff/pending).
+     - handled; the term is the largest single cost of SNDR at tt
    * - R3
      - kit cells leak more than planned; decap fill; mod simulated an unrouted netlist
      - The sequencer has 9 flops; mod and pd simulate its synthesised kit-cell netlist. The flow (fill cells
@@ -42,15 +46,22 @@ Design notes and Design failures (doc/) hold the longer stories.
    * - R4
      - low-Vth long switches at the virtual grounds multiply the OTA offset through G*vos
      - Every switch on vg1, vg2 and the sampling capacitors' right plates is a short narrow NMOS (W 0.39-0.45
-       um, L 0.13-0.15 um). The model's leakage term comes with the model.
+       um, L 0.13-0.15 um). The model carries the leakage as g_off1_s, the off conductance of the p2e switch and
+       the reset pair's inner device (model_s1, 2 mV across), which adds g_off1_s period / Cs1 to ota1's offset
+       step.
      - CI on 8c96b7d: ones density 0.625 at ff_hot (the leakage corner); samples 1 to 8: 0.625, 0.633, 0.625,
-       0.633, 0.633, 0.625, 0.625, 0.625 (the offset untrimmed).
-     - handled in the circuit; the model's term pending (model)
+       0.633, 0.633, 0.625, 0.625, 0.625 (the offset untrimmed). Model bench (int1 extracted, decks of
+       f70b12a): g_off1_s 2.0e-15 / 2.0e-15 / 7.7e-14 S at tt / ss_cold / ff_hot, 0.13 % more offset step at
+       ff_hot; the model with it at zero moves by no more than the seed does (0.1 dB at tt).
+     - handled
    * - R5
      - input transmission gate dead band at ss_cold
      - S1 is a TG of L 0.5 um devices (N W 2, P W 4).
      - ota1_ron: worst Ron over vin 0.1-0.9 V at ss_cold 8.1 kOhm (limit 0.5 MOhm); tt 3.4, ff_hot 2.3 kOhm.
-     - handled in the circuit; the model's Ron(vin) and the sine at ss_cold pending (model, int1_sine_ss_cold)
+       Model bench (decks of f70b12a): ron_s1 at 0.1 to 0.9 V, highest 3.41 / 7.84 / 2.34 kOhm at tt / ss_cold
+       / ff_hot (0.8, 0.6 and 0.9 V), S1 settling to exp(-860) at ss_cold; the model with every Ron at zero
+       gives the same SNDR. The sine on int1 at ss_cold: make int1-sine, its record in doc/int1_records.md.
+     - handled in the circuit and the model; the sine's record as int1_sine_ss_cold in signoff/pending says
    * - R6
      - the 30 us check fell where the phases started behind the synchronizer
      - en (as bias_en) opens clkgen's gate latch directly; phases start within one period; pd puts en 10 ns
@@ -180,18 +191,26 @@ Design notes and Design failures (doc/) hold the longer stories.
    * - R22
      - a change to what mod or pd simulates can bring stops that only a soak shows
      - `make soak PART=decks` runs on every change to what mod or pd simulates before CI: the short clock chains
-       (commit 63565ab), and the phase-window guard with looser tolerances in mod (commit 1424903).
+       (commit 63565ab), the phase-window guard with looser tolerances in mod (commit 1424903), and int1's
+       extracted netlist in every bench (commit 8afc299).
      - Soak of b054299 (doc/soak.md): 30 runs, 64.2 simulated ms, 1 stop (pd at ss_cold with en moved 3 ns,
        401.571 us, clkgen's g1_1 ramping through p1d's inverter); every deck as CI runs it whole. The soak of
        63565ab, with the faster comparator, stopped mod at ss_cold and was ended early. Soak of 1424903: 30 runs,
-       64.38 simulated ms, no stop (95 % bound 0.047 a ms); the pd copy that stopped before ran whole.
+       64.38 simulated ms, no stop (95 % bound 0.047 a ms); the pd copy that stopped before ran whole. Soak of
+       8afc299 (int1 extracted): 30 runs, 64.38 simulated ms, no stop; its wall times (9 to 16 min a run) are
+       longer than CI's because other simulations shared the machine.
      - handled
    * - R23
      - the DAC step kicks vg1 and x1 by up to -0.37 V at the start of p2; settling is slew-limited
-     - Belongs to the model (int1's settling from a transient with the real DAC steps) and the int1 sine and
-       full-scale step records; not in this landing.
-     - —
-     - open (model)
+     - The model takes int1's step from a transient with the real DAC steps at each corner (model_int1: 120
+       periods in a first-order loop, a new input each period, x1 read late in p2), so the kick, the slewing and
+       the recovery are in the fitted a1, k2_1 and k3_1. A full-scale DAC step at ff_hot is a recorded target
+       (make int1-fullscale, doc/int1_records.md). No load on x1 and no split DAC step: the model does not show
+       the kick costing SNDR.
+     - Model bench (int1 extracted, decks of f70b12a): a1 0.09987 / 0.09989 / 0.09981, k2_1 7e-6 / 1.1e-5 /
+       3e-6, k3_1 -2.1e-4 / -2.1e-4 / -2.2e-4 at tt / ss_cold / ff_hot, fit residual 15 uV rms; the model with
+       k2_1 and k3_1 at zero moves by no more than the seed does (0.6 dB at tt). SNDR 76.7 / 77.2 / 75.6 dB.
+     - handled in the model; the full-scale record in doc/int1_records.md
    * - case 1
      - bias settling was averaged over the period that *starts* 30 us after enable, so a current still 2.9 %
        low at 30 us passed a 2 % limit on its average
