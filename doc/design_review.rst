@@ -60,8 +60,10 @@ Design notes and Design failures (doc/) hold the longer stories.
      - ota1_ron: worst Ron over vin 0.1-0.9 V at ss_cold 8.1 kOhm (limit 0.5 MOhm); tt 3.4, ff_hot 2.3 kOhm.
        Model bench (decks of f70b12a): ron_s1 at 0.1 to 0.9 V, highest 3.41 / 7.84 / 2.34 kOhm at tt / ss_cold
        / ff_hot (0.8, 0.6 and 0.9 V), S1 settling to exp(-860) at ss_cold; the model with every Ron at zero
-       gives the same SNDR. The sine on int1 at ss_cold: make int1-sine, its record in doc/int1_records.md.
-     - handled in the circuit and the model; the sine's record as int1_sine_ss_cold in signoff/pending says
+       gives the same SNDR. make int1-sine (int1 extracted, ss_cold, commit bf0d128): a -6 dBFS sine in a
+       first-order loop against the model's int1 equation, residual 16.75 uV rms, its 2nd and 3rd harmonics
+       -96.5 and -89.9 dBc of the signal step, unchanged with S1's settling term left out (int1 records).
+     - handled
    * - R6
      - the 30 us check fell where the phases started behind the synchronizer
      - en (as bias_en) opens clkgen's gate latch directly; phases start within one period; pd puts en 10 ns
@@ -210,7 +212,10 @@ Design notes and Design failures (doc/) hold the longer stories.
      - Model bench (int1 extracted, decks of f70b12a): a1 0.09987 / 0.09989 / 0.09981, k2_1 7e-6 / 1.1e-5 /
        3e-6, k3_1 -2.1e-4 / -2.1e-4 / -2.2e-4 at tt / ss_cold / ff_hot, fit residual 15 uV rms; the model with
        k2_1 and k3_1 at zero moves by no more than the seed does (0.6 dB at tt). SNDR 76.7 / 77.2 / 75.6 dB.
-     - handled in the model; the full-scale record in doc/int1_records.md
+       make int1-fullscale (int1 extracted, ff_hot, commit bf0d128): full-scale DAC steps of both signs, vg1
+       and nb no lower than +60.9 mV, no junction current forward, x1's step within 324 ppm of charge
+       conservation (int1 records).
+     - handled
    * - case 1
      - bias settling was averaged over the period that *starts* 30 us after enable, so a current still 2.9 %
        low at 30 us passed a 2 % limit on its average
