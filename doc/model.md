@@ -169,7 +169,6 @@ The flicker reads 0.3 dB high because the DC bins and the signal's three bins le
 - Charge injection and leakage that depend on the signal. inj1_v, inj2_v and g_off1_s are constant.
   The int1 sine record (int1 records, ss_cold) shows a part of int1's step that follows the step S1 puts on Cs1's
   left plate in p1 (vin less the previous DAC level), -30.1 uV/V; without it the residual falls from 16.75 to
-  12.34 uV rms. It is linear,
-  so it adds no distortion, and its mechanism is not known yet.
+  12.34 uV rms. It is linear, so it adds no distortion, and its mechanism is not known yet.
 - Comparator metastability. The comparator decides every period.
 - Mismatch. A sample's parameters must come from that sample's block simulations.
