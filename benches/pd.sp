@@ -80,7 +80,7 @@ Xlbs bsl bs vio 0 sg13g2_buf_1
 Xlva val valid vio 0 sg13g2_buf_1
 
 .control
-save i(Vdd) i(Vib) v(vcm) v(xdut.xcore.x1) v(xdut.xcore.x2) v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.rst)
+save i(Vdd) i(Vib) v(vcm) v(xdut.xcore.x1) v(xdut.xcore.x2) v(xdut.xcore.p1e) v(xdut.xcore.p2e) v(xdut.rst)
 save @n.xdut.xcore.xbias.xmo1.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmo2.nsg13_lv_nmos[ids]
 * $& hands the stop time on with six digits, so the run goes 1 us past the last window
 let tsim = m_tend + 1u
@@ -94,8 +94,8 @@ let ib2 = @n.xdut.xcore.xbias.xmo2.nsg13_lv_nmos[ids]
 let vcmp = v(vcm)
 let vx1 = v(xdut.xcore.x1)
 let vx2 = v(xdut.xcore.x2)
-let vp1 = v(xdut.xcore.p1)
-let vp2 = v(xdut.xcore.p2)
+let vp1 = v(xdut.xcore.p1e)
+let vp2 = v(xdut.xcore.p2e)
 let vrst = v(xdut.rst)
 .endc
 .include benches/pd_measure.inc

@@ -62,9 +62,11 @@ if tlast gt tdone - 1n
 end
 
 * INTEGRATORS AT THE DEADLINE
-* x1 and x2 2 ns before the last p1 end and the last p2 end before t0 + 30 us, against vcm then. With en late in a
-* clock period the phases may have run one p1 alone by then: a phase that has not ended is not read (its search
-* finds nothing), and with neither there is no figure.
+* x1 and x2 2 ns before the last p1 end and the last p2 end before t0 + 30 us, against vcm then. vp1 and vp2 are
+* the early phases (p1e, p2e), whose fall is where the next stage samples: with int1 extracted, p1e's edge kicks x1
+* by about 8 mV through Ci1's bottom plate over the phase lines, 2.6 ns before p1 falls at tt, and a read 2 ns before
+* p1 fell inside that kick. With en late in a clock period the phases may have run one p1 alone by then: a phase
+* that has not ended is not read (its search finds nothing), and with neither there is no figure.
 let tp1 = -1
 let tp2 = -1
 let nread = 0

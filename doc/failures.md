@@ -165,6 +165,15 @@ signoff/ashmod.toml).
   operating point 16 mV from the sweep's, which stab1 refuses. Fix: the sweep stops 25 mV below the 1 GOhm level of
   a second replica of the pair on the ideal 0.5 V source (0.827 V at ss_cold), swept first. The fault now gives
   31.4 / 40.9 / 30.2 deg without an error, and the design's figures did not move by more than 0.3 deg.
+- **int_settle failed at tt and ss_cold with int1 extracted: 5.88 and 5.65 mV against 5 mV** (pd, CI of 80229a9;
+  0.25 mV at ff_hot, and 0.30 to 0.57 mV on the schematic int1 in CI of a51b763). pd read x1 and x2 2 ns before
+  the last p1 fall, which at tt and ss_cold is after p1e falls (2.6 ns before p1 at tt). Ci1's bottom plate (vof,
+  that is x1) lies over the switch row's channel, 4.2 to 5.5 fF to each of p1, p1e, p2e, rst, rsh and dn, so p1e's
+  edge kicks x1 by about 8 mV in the reset phase, where only ota1's own bandwidth brings it back (a scratch copy of
+  pd at tt, cut 40 us after en). Fix: pd reads the integrators 2 ns before the early phases fall, where the next
+  stage samples them; at tt x1 is then 0.3 mV from vcm. The coupling itself is not changed: the kick is the same in
+  every period, so it adds a constant to what int2 samples, and the model's inj1_v and the agree runs include it.
+  Phase tracks under the dummy ring, or a shield under the array, might remove it; neither was tried.
 
 ## ota1, int1, stab1, noise1
 
