@@ -2,6 +2,7 @@
 """The command benches model and agree: block simulations give the model's parameters at the corner; model prints
 the SNDR, agree adds one whole-circuit run from enable on the DC input and prints both ones densities."""
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -117,8 +118,13 @@ def bench_model(env):
 
 
 def bench_agree(env):
-    path = parameters(env)
-    transistors = whole_circuit(env)
+    # the whole-circuit run (about nine minutes) and the parameter decks (about two) run side by side, one ngspice
+    # thread each, so that agree's last corner does not hold the sign-off for the parameters' two minutes
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        whole = pool.submit(whole_circuit, env)
+        params = pool.submit(parameters, env)
+        path = params.result()
+        transistors = whole.result()
     _, found = model(["density", "--params", path, "--vin", str(VIN_DC)],
                      os.path.join(env["SIGNOFF_DIR"], "model_density.log"))
     if "ones_density" not in found:

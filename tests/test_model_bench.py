@@ -107,3 +107,17 @@ def test_record_shows_a_failed_corner():
     text = model_sweep.record({"tt": [1.0] * levels, "ss_cold": "no parameters", "ff_hot": [2.0] * levels}, "run x")
     assert "| -6 | 1.0 dB | - | 2.0 dB |" in text
     assert "- ss_cold: no parameters" in text
+
+
+def failing(env):
+    raise model_bench.BenchError("stopped")
+
+
+@pytest.mark.parametrize("broken", ["parameters", "whole_circuit"])
+def test_either_run_failing_fails_agree(monkeypatch, broken):
+    monkeypatch.setattr(model_bench, "parameters", lambda env: "p")
+    monkeypatch.setattr(model_bench, "whole_circuit", lambda env: {"ones_density": 0.625})
+    monkeypatch.setattr(model_bench, "model", lambda arguments, log: ("", {"ones_density": 0.625}))
+    monkeypatch.setattr(model_bench, broken, failing)
+    with pytest.raises(model_bench.BenchError, match="stopped"):
+        model_bench.bench_agree({"SIGNOFF_DIR": "."})
