@@ -24,6 +24,12 @@ build/ctrl/ashmod_ctrl.vvp: rtl/ashmod_ctrl.sv
 	{ echo '`timescale 1ns/1ps'; cat rtl/ashmod_ctrl.sv; } > build/ctrl/ashmod_ctrl_ts.sv
 	iverilog -g2012 -o $@ build/ctrl/ashmod_ctrl_ts.sv
 
+# The sequencer's self-checking bench and reset test in Icarus, on the RTL and the synthesised netlist, as the
+# ctrl_tb bench runs them; logs and figures in build/ctrl_tb.
+.PHONY: ctrl-tb
+ctrl-tb: ctrl
+	$(PY) scripts/ctrl_tb.py build/ctrl_tb
+
 # The main job: the whole circuit on transistors at the typical corner, its figures printed.
 typical: ctrl layout
 	signoff sim $(CFG) mod --corner tt --samples 0
