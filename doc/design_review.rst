@@ -188,7 +188,9 @@ Design notes and Design failures (doc/) hold the longer stories.
        sign-off's wall and CPU times.
      - CI of a51b763 on a clean clone: the sign-off 893 s and 104 CPU-minutes (CI of ab79f66: 1995 s and 215; CI of
        25f4f10: 4067 s, about 420); mod 6.8 to 8.2 min a run with eight at once, pd 7.2 to 7.4 min; a whole mod at
-       tt 396.7 against 682.3 CPU-seconds side by side before the guard (Attempts, mod's run time).
+       tt 396.7 against 682.3 CPU-seconds side by side before the guard (Attempts, mod's run time). With int1
+       extracted in every bench and agree's three runs, CI of 02c76a6: the sign-off 1413 s and 136 CPU-minutes,
+       CI 1432 s; mod 7.1 to 8.1 min a run, pd 6.7 to 7.2, agree 7.7 to 8.0 with its parameter decks.
      - handled
    * - R22
      - a change to what mod or pd simulates can bring stops that only a soak shows

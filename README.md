@@ -25,41 +25,45 @@ voltage follower).
 
 <!-- results: written by scripts/readme_results.py from signoff's spec/table.md; rerun it, do not edit -->
 
-Written by scripts/readme_results.py from spec/table.md of `signoff run signoff/ashmod.toml` in CI of commit a51b763 (2026-12-27, a clean clone with an empty HOME; schematic netlists with the kit's models and a 1 fF floor on every node; SIGNOFF OPEN; the sign-off's wall time 893 s and CPU time 6259 s, 104 CPU-minutes, user plus system of its children; CI 901 s).
+Written by scripts/readme_results.py from spec/table.md of `signoff run signoff/ashmod.toml` in CI of commit 02c76a6 (2026-12-27, a clean clone with an empty HOME; int1 extracted from its layout with capacitance in mod, pd, stab1, model and agree, every other block a schematic netlist with the kit's models and a 1 fF floor on every node; SIGNOFF OPEN, and SIGNOFF PASS for signoff/int1.toml; the sign-off's wall time 1413 s and CPU time 8187 s, 136 CPU-minutes, user plus system of its children; CI 1432 s).
 Worst is the least favourable figure over every corner and sample the row names, at the corner in Where.
 
 | row | limit | worst | where | least to greatest | status |
 |---|---|---|---|---|---|
 | Ones density over the 128 bits after data valid, DC input vcm + 100 mV, typical (transistors) | at least 0.605, at most 0.645 | 0.625 | tt | 0.625 to 0.625 | met on the schematic |
 | Ones density over the 128 bits after data valid, DC input vcm + 100 mV, every corner (transistors) | at least 0.605, at most 0.645 | 0.625 | tt | 0.625 to 0.625 | met on the schematic |
-| Ones density as above with untrimmed offset: fixed-seed mismatch, typical (transistors) | at least 0.605, at most 0.645 | 0.61719 | tt sample 4 | 0.61719 to 0.625 | met on the schematic |
-| Active supply current (transistors) | at most 10 uA | 3.9012 uA | tt | 3.9012 to 3.9012 uA | met on the schematic |
-| Power-down supply current, clock held (transistors) | at most 30 nA | 8.6112 nA | tt | 8.6112 to 8.6112 nA | met on the schematic |
-| Power-down supply current at 105 C, fast corner (transistors, stretch) | at most 300 nA | 658.24 nA | ff_hot | 658.24 to 658.24 nA | missed on the schematic (stretch) |
-| Worst bias current's distance from its final value, 30 us after enable (transistors) | at most 2 % | 3.9845e-05 % | ss_cold | 0 to 3.9845e-05 % | met on the schematic |
-| Worst integrator output's distance from vcm, 30 us after enable (transistors) | at most 5 mV | 0.5709 mV | ff_hot | 0.3008 to 0.5709 mV | met on the schematic |
-| First-integrator loop phase margin, integrating phase (extracted layout once drawn) | at least 55 deg | 67.293 deg | ff_hot | 67.293 to 82.178 deg | met on the schematic |
-| First-integrator loop phase margin, sampling phase (stability) | at least 45 deg | 74.515 deg | ff_hot | 74.515 to 80.088 deg | met on the schematic |
+| Ones density as above with untrimmed offset: fixed-seed mismatch, typical (transistors) | at least 0.605, at most 0.645 | 0.63281 | tt sample 5 | 0.625 to 0.63281 | met on the schematic |
+| Active supply current (transistors) | at most 10 uA | 3.914 uA | tt | 3.914 to 3.914 uA | met on the schematic |
+| Power-down supply current, clock held (transistors) | at most 30 nA | 9.2914 nA | tt | 9.2914 to 9.2914 nA | met on the schematic |
+| Power-down supply current at 105 C, fast corner (transistors, stretch) | at most 300 nA | 656.81 nA | ff_hot | 656.81 to 656.81 nA | missed on the schematic (stretch) |
+| Worst bias current's distance from its final value, 30 us after enable (transistors) | at most 2 % | 7.9691e-05 % | ss_cold | 7.764e-05 to 7.9691e-05 % | met on the schematic |
+| Worst integrator output's distance from vcm, 30 us after enable (transistors) | at most 5 mV | 0.4385 mV | ss_cold | 0.25 to 0.4385 mV | met on the schematic |
+| First-integrator loop phase margin, integrating phase (extracted layout once drawn) | at least 55 deg | 62.552 deg | ff_hot | 62.552 to 77.878 deg | met |
+| First-integrator loop phase margin, sampling phase (stability) | at least 45 deg | 68.406 deg | ff_hot | 68.406 to 74.943 deg | met |
 | Second-integrator loop phase margin, integrating phase (stability) | at least 45 deg | 90.333 deg | ff_hot | 90.333 to 109.8 deg | met on the schematic |
 | Second-integrator loop phase margin, sampling phase (stability) | at least 45 deg | 95.272 deg | ff_hot | 95.272 to 121.58 deg | met on the schematic |
 | First-OTA input-referred noise, 1 to 250 Hz (schematic .noise estimate) | at most 25 uV | 8.6396 uV | tt | 8.6396 to 8.6396 uV | met on the schematic |
-| SNDR at -6 dBFS in 250 Hz (model, parameters from this corner's block simulations) | at least 70 dB | - | - | - | not measured |
-| SNDR at -6 dBFS in 250 Hz, typical (model, stretch) | at least 78 dB | - | - | - | not measured (stretch) |
-| Model's ones density against the transistors' on the DC input | at most 0.016 | - | - | - | not measured |
+| SNDR at -6 dBFS in 250 Hz (model, parameters from this corner's block simulations) | at least 70 dB | 75.569 dB | ff_hot | 75.569 to 77.208 dB | met on the schematic |
+| SNDR at -6 dBFS in 250 Hz, typical (model, stretch) | at least 78 dB | 76.703 dB | tt | 76.703 to 76.703 dB | missed on the schematic (stretch) |
+| Model's ones density against the transistors' on the DC input | at most 0.016 | 0 | tt | 0 to 0 | met on the schematic |
 | Sequencer self-checking bench: failed checks | at most 0 | - | - | - | not measured |
 | Sequencer reset test in Icarus: outputs unknown after reset | at most 0 | - | - | - | not measured |
 | Sequencer through the stock OpenROAD flow: routing, DRC and antenna violations | at most 0 | - | - | - | not measured |
 | Sequencer worst setup and hold slack, slow corner, 5% derate | at least 0 ns | - | - | - | not measured |
 | Sequencer worst setup and hold slack, fast corner, 5% derate | at least 0 ns | - | - | - | not measured |
-| Area of the drawn first integrator (reported) | no limit | - | - | - | not measured (stretch) |
+| Area of the drawn first integrator (reported) | no limit | 29310 um2 | the bounding box of int1 | 29310 to 29310 um2 | measured (stretch) |
 
 <!-- end of results -->
 
-In that CI every mod and pd run ran to its end. The ones density was 0.625 at the three corners and 0.617 to
-0.625 on the 8 samples. mod ran the sequencer as its RTL in d_cosim at trtol 20 and reltol 3e-4 under the
-phase-window step guard, pd its kit cells. A mod run took 6.8 to 8.2 min with eight at once (16.3 to 17.1 min in
-CI of ab79f66, 32 to 35 min before the short clock chains and the d_cosim sequencer) and pd 7.2 to 7.4 min. The
-sign-off took 893 s of wall time (against the 30-minute aim) and 104 CPU-minutes (against 200). Rows not met or not measured, and parts not built yet, stand in signoff/pending.
+In that CI every mod, pd and agree run ran to its end. signoff labels the whole-circuit rows "on the schematic"
+because every block but int1 is a schematic; int1 is its extracted layout (capacitance only) in mod, pd, stab1,
+model and agree, and pm_int1 and pm_int1_hold are figures of that extracted netlist. The SNDR rows are the model's,
+on parameters simulated at the same corner. The ones density was 0.625 at the three corners, 0.625 to 0.633 on the
+8 samples, and the model's matched the transistors' at every corner (agree). mod ran the sequencer as its RTL in
+d_cosim, pd its kit cells. With eight runs at once a mod run took 7.1 to 8.1 min, pd 6.7 to 7.2 min and agree 7.7
+to 8.0 min with its parameter decks (against 32 to 35 min a mod run in CI of 25f4f10). The sign-off took 1413 s of
+wall time (against the 30-minute aim) and 136 CPU-minutes (against 200). Rows not met or not measured, and parts not
+built yet, stand in signoff/pending.
 
 ## Use
 

@@ -1,6 +1,8 @@
 # Ashmod design notes
 
-Every figure here is a schematic simulation (kit models, estimated wire loads, no layout) made in this work.
+Every figure here is a simulation with the kit's models made in this work. Until commit b161801 every netlist was
+the schematic with estimated wire loads; since then every bench that uses int1 simulates its extracted layout
+(capacitance only), and a figure says which.
 Block figures come from each block's own bench (benches/*.sp, listed in benches/blocks.toml) and the locked
 benches (stab1, stab2, noise1, mod; signoff/ashmod.toml) at the corner named; `make block BENCH=NAME CORNER=C` or
 `signoff sim signoff/ashmod.toml NAME --corner C` runs one again. The blocks were designed in three scratch
@@ -8,26 +10,30 @@ configurations that listed the same cells and benches; their run folders were no
 
 ## Margins at the locked rows
 
-From CI of commit ab79f66 (`signoff run signoff/ashmod.toml` on a clean clone, schematic, kit models, 1 fF floor
-on every node). The margin is the distance from the worst figure to the limit.
+From CI of commit 02c76a6 (`signoff run signoff/ashmod.toml` on a clean clone, kit models, 1 fF floor on every
+node; int1 extracted from its layout in mod, pd, stab1, model and agree, every other block schematic). The margin is
+the distance from the worst figure to the limit. The schematic figures of CI of ab79f66 are given where they differ.
 
 | row | limit | tt | ss_cold | ff_hot | worst | margin |
 |---|---|---|---|---|---|---|
-| ones_density (and _tt) | 0.605 to 0.645 | 0.625 | 0.633 | 0.625 | 0.633 (ss_cold) | 0.012 (1.5 counts of 128) |
-| ones_density_mismatch, 8 samples at tt | 0.605 to 0.645 | 0.625 on all 8 | | | 0.625 | 0.020 |
-| i_active (uA) | at most 10 | 3.90 | | | 3.90 | 6.10 uA |
-| i_powerdown (nA) | at most 30 | 8.61 | | | 8.61 | 21.4 nA |
-| i_powerdown_hot, stretch (nA) | at most 300 | | | 658.2 | 658.2 | missed by 358.2 nA |
-| bias_settle (%) | at most 2 | 0 | 0.00004 | 0.00004 | 0.00004 | 2 % |
-| int_settle (mV) | at most 5 | 0.395 | 0.300 | 0.571 | 0.571 (ff_hot) | 4.43 mV (corners only; 0.54 to 5.50 mV on the 8 samples with ota2's offset, R14, on the circuit of 25f4f10) |
-| pm_int1 (deg) | at least 55 | 70.2 | 82.2 | 67.3 | 67.3 | 12.3 deg |
-| pm_int1_hold (deg) | at least 45 | 77.4 | 80.1 | 74.5 | 74.5 | 29.5 deg |
+| ones_density (and _tt) | 0.605 to 0.645 | 0.625 | 0.625 | 0.625 | 0.625 | 0.020 (2.6 counts of 128) |
+| ones_density_mismatch, 8 samples at tt | 0.605 to 0.645 | 0.625 on 7, 0.633 on sample 5 | | | 0.633 | 0.012 |
+| i_active (uA) | at most 10 | 3.91 | | | 3.91 | 6.09 uA |
+| i_powerdown (nA) | at most 30 | 9.29 | | | 9.29 | 20.7 nA |
+| i_powerdown_hot, stretch (nA) | at most 300 | | | 656.8 | 656.8 | missed by 356.8 nA |
+| bias_settle (%) | at most 2 | 0.00008 | 0.00008 | 0.00008 | 0.00008 | 2 % |
+| int_settle (mV) | at most 5 | 0.33 | 0.44 | 0.25 | 0.44 (ss_cold) | 4.56 mV (corners only; 0.54 to 5.50 mV on the 8 samples with ota2's offset, R14, on the schematic circuit of 25f4f10) |
+| pm_int1 (deg), extracted | at least 55 | 65.8 | 77.9 | 62.6 | 62.6 | 7.6 deg (schematic, ab79f66: 70.2 / 82.2 / 67.3) |
+| pm_int1_hold (deg), extracted | at least 45 | 71.7 | 74.9 | 68.4 | 68.4 | 23.4 deg (schematic: 77.4 / 80.1 / 74.5) |
 | pm_int2 (deg) | at least 45 | 97.2 | 109.8 | 90.3 | 90.3 | 45.3 deg |
 | pm_int2_hold (deg) | at least 45 | 106.4 | 121.6 | 95.3 | 95.3 | 50.3 deg |
 | noise_ota1 (uV) | at most 25 | 8.64 | | | 8.64 | 16.4 uV |
+| sndr (dB), model | at least 70 | 76.7 | 77.2 | 75.6 | 75.6 | 5.6 dB |
+| sndr_tt, stretch (dB), model | at least 78 | 76.7 | | | 76.7 | missed by 1.3 dB |
+| model_agreement | at most 0.016 | 0 | 0 | 0 | 0 | 0.016 (0.625 on transistors and model at each corner) |
 
-The crossings (doc/crossings.md) leave pm_int1 at 67.5 deg (x_ff_low) and pm_int2 at 90.4 deg (x_ff_low), inside
-the margins above.
+The crossings (doc/crossings.md) leave pm_int1 at 67.5 deg (x_ff_low) and pm_int2 at 90.4 deg (x_ff_low) on the
+schematic, inside the margins above; they have not run on the extracted int1.
 
 ## Device tables
 
@@ -207,8 +213,13 @@ Side by side on one machine, a whole mod at tt took 396.7 CPU-seconds against 68
 looser tolerances (1.72 times; 1.9 to 2.0 times in separate waves of seven), and 2804 CPU-seconds for the mod of
 82e8659. In CI of a51b763 (eight at once, a clean clone) a mod run took 6.8 to 8.2 minutes (7.1 at tt, 7.5 at
 ss_cold, 8.2 at ff_hot, 6.8 to 7.7 on the samples) against 16.3 to 17.1 in CI of ab79f66 and 32 to 35 in CI of
-25f4f10, pd 7.2 to 7.4 minutes, and the sign-off 893 s and 104 CPU-minutes: inside the 10 minutes a run, the 30
-minutes and the 200 CPU-minutes, with the extracted int1 still to come.
+25f4f10, pd 7.2 to 7.4 minutes, and the sign-off 893 s and 104 CPU-minutes (schematic int1).
+
+With int1 extracted in every bench and the three agree runs added, CI of 02c76a6 (eight at once, a clean clone)
+ran a mod run in 7.1 to 8.1 minutes (7.3 at tt, 7.1 at ss_cold, 7.5 at ff_hot, 7.2 to 8.1 on the samples), pd in
+6.7 to 7.2 and agree in 7.7 to 8.0 with its parameter decks. The sign-off took 1413 s and 136 CPU-minutes, with
+int1.toml beside ashmod.toml. The 17 whole-circuit runs make three waves on eight cores (eight mod runs, then the
+last three samples with pd, then agree), so the wall time is about three run times plus the faults.
 
 ## ota1, int1, stab1, noise1
 

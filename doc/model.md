@@ -158,6 +158,44 @@ small-signal estimates predict:
 
 The flicker reads 0.3 dB high because the DC bins and the signal's three bins leave out some 8 % of it.
 
+## Parameters and SNDR at the corners
+
+From the model bench in CI of 02c76a6 (`signoff run signoff/ashmod.toml` on a clean clone, int1 extracted with
+capacitance, the other blocks schematic). The fits' residuals were 15 / 14 / 17 uV rms for int1 and 2.5 / 0.4 / 8.2
+uV for int2 (tt / ss_cold / ff_hot). g_off1_s reads 2.0 fS at tt and at ss_cold alike, a floor of the deck rather
+than a leakage; the hysteresis is below the threshold search's resolution (about 0.5 uV) at every corner.
+
+| parameter | unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| a1 | - | 0.09986 | 0.09989 | 0.09981 |
+| k2_1 | 1/V | 6.677e-06 | 1.063e-05 | 3.035e-06 |
+| k3_1 | 1/V2 | -0.0002134 | -0.0002069 | -0.0002205 |
+| leak1 | - | 7.41e-05 | 6.225e-05 | 0.0001133 |
+| inj1_v | uV | -12.67 | -7.971 | -63.61 |
+| vos1_v | uV | 501.7 | 620.7 | 588.4 |
+| g_off1_s | fS | 2.022 | 2 | 76.53 |
+| cs1_f | pF | 0.9995 | 1.099 | 0.9004 |
+| a2 | - | 0.4998 | 0.4998 | 0.4995 |
+| b2 | - | 0.09996 | 0.09997 | 0.09993 |
+| leak2 | - | 0.0001488 | 0.0001086 | 0.0003025 |
+| inj2_v | uV | 180 | 209.7 | -190.2 |
+| vos_cmp_v | uV | 60.01 | 19.37 | 94.86 |
+| hyst_cmp_v | uV | 0.07274 | -0.2294 | -0.02591 |
+| vn_flicker_v | uV | 8.56 | 7.718 | 9.333 |
+| vn_white_v | uV | 148 | 151.6 | 173.1 |
+| ron_s1, 0.1 to 0.9 V | kOhm | 0.92, 1.05, 1.24, 1.53, 1.96, 2.47, 3.05, 3.41, 2.99 | 0.85, 1.05, 1.41, 2.16, 4.13, 7.84, 6.04, 3.72, 2.67 | 1.10, 1.21, 1.35, 1.51, 1.66, 1.80, 1.96, 2.15, 2.34 |
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sndr_db at -6 dBFS (model) | 76.7 | 77.2 | 75.6 |
+| ones density at vcm + 100 mV, transistors (agree) | 0.625 | 0.625 | 0.625 |
+| ones density at vcm + 100 mV, model (agree) | 0.625 | 0.625 | 0.625 |
+
+At tt the model with one parameter at its ideal value at a time (the same tt parameters, run by hand) gives 79.3 dB
+without vn_white_v, 77.3 dB without the flicker and 77.3 dB without k3_1. Every other parameter moves it by 0.5 dB or
+less, up or down, which is the scatter that a changed bit sequence gives on its own.
+SNDR against input level at each corner is in the model sweep record (make model-sweep).
+
 ## What the model leaves out
 
 - The output swing of both OTAs. The ideal loop at -6 dBFS swings x1 by -108 to +109 mV and x2 by -81 to +84 mV
