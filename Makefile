@@ -24,6 +24,16 @@ build/ctrl/ashmod_ctrl.vvp: rtl/ashmod_ctrl.sv
 	{ echo '`timescale 1ns/1ps'; cat rtl/ashmod_ctrl.sv; } > build/ctrl/ashmod_ctrl_ts.sv
 	iverilog -g2012 -o $@ build/ctrl/ashmod_ctrl_ts.sv
 
+# Sequencer through the kit's stock OpenROAD flow (flow/ctrl): layout, GDS, timing at the slow and fast Liberty
+# corners, and the final netlist with its fill cells as SPICE. That netlist is the ashmod_ctrl cell of
+# signoff/ashmod.toml, so every target that simulates through that configuration needs it.
+.PHONY: ctrl-flow
+ctrl-flow: build/ctrl_flow/ashmod_ctrl.spice
+build/ctrl_flow/ashmod_ctrl.spice: rtl/ashmod_ctrl.sv flow/ctrl/config.mk flow/ctrl/constraint.sdc \
+  flow/ctrl/tracks.tcl flow/ctrl/fastroute.tcl scripts/ctrl_flow.sh scripts/ctrl_sta.tcl scripts/ctrl_spice.py
+	bash scripts/ctrl_flow.sh build/ctrl_flow
+typical signoff soak pd-samples model-sweep int1-sine: ctrl-flow
+
 # The sequencer's self-checking bench and reset test in Icarus, on the RTL and the synthesised netlist, as the
 # ctrl_tb bench runs them; logs and figures in build/ctrl_tb.
 .PHONY: ctrl-tb

@@ -1,16 +1,22 @@
 #!/usr/bin/env python3
-"""Turn the sequencer's Yosys gate netlist into a SPICE subcircuit of kit cells.
+"""Turn the sequencer's gate netlist (Yosys or OpenROAD) into a SPICE subcircuit of kit cells.
 
 Usage: ctrl_spice.py NETLIST.v KIT_CELLS.spice OUT.spice [--top ashmod_ctrl] [--ports "vdd vss clk ..."]
+                     [--liberty KIT_CELLS.lib] [--origin "words for the header"]
 
-Reads the structural Verilog that Yosys writes (write_verilog -noattr -noexpr): one module, its port and wire
-declarations, kit-cell instances with named connections, and plain `assign a = b;` aliases. Writes one
-`.subckt TOP PORTS` whose instances are the kit cells, pins in the order of the kit's own SPICE subcircuits, VDD and
-VSS tied to the subcircuit's vdd and vss. The kit cells' subcircuits are not copied in (the simulator adds them).
+Reads the structural Verilog that Yosys writes (write_verilog -noattr -noexpr) or OpenROAD writes (write_verilog of a
+layout): one module, its port and wire declarations, kit-cell instances with named connections, and plain
+`assign a = b;` aliases. Writes one `.subckt TOP PORTS` whose instances are the kit cells, pins in the order of the
+kit's own SPICE subcircuits, VDD and VSS tied to the subcircuit's vdd and vss. A physical cell with power pins only
+(fill, decap) is written on vdd and vss. OpenROAD leaves an open output out of the instance (a clock tree's dummy
+load): with --liberty, an output pin that the Liberty names and the netlist leaves out gets a node of its own. The kit
+cells' subcircuits are not copied in (the simulator adds them).
+Escaped names become SPICE names with every other character than a letter, a digit or _ as _.
 
 Fails (non-zero exit, message on stderr) on anything it does not understand: an unknown statement, a cell the kit's
 SPICE lacks, a pin the cell lacks or a missing pin, a constant on a pin (tie cells must serve), two ports joined by an
-assign, an undriven port, or a port list that differs from the module's.
+assign, an undriven port, a port list that differs from the module's, or two nets or two instances whose SPICE names
+would be equal (ngspice does not tell case apart).
 """
 
 import argparse
@@ -38,17 +44,64 @@ def read_kit_pins(path):
     return pins
 
 
+def read_output_pins(path):
+    """Map each cell of a Liberty file to the set of its output pins."""
+    with open(path) as f:
+        text = f.read()
+    outputs, cell, pin = {}, None, None
+    token = re.compile(r'\b(cell|pin)\s*\(\s*"?([\w$]+)"?\s*\)|\bdirection\s*:\s*"?(\w+)"?')
+    for m in token.finditer(text):
+        if m.group(1) == "cell":
+            cell, pin = m.group(2), None
+            outputs.setdefault(cell, set())
+        elif m.group(1) == "pin":
+            pin = m.group(2)
+        elif cell and pin and m.group(3) == "output":
+            outputs[cell].add(pin)
+    if not outputs:
+        raise NetlistError(f"{path}: no cell found")
+    return outputs
+
+
+def spice_name(text):
+    return re.sub(r"[^A-Za-z0-9_]", "_", text)
+
+
 def net_name(ref):
-    """A Verilog net reference (`a`, `cnt[2]`, `\\odd$name `) as a SPICE node name."""
+    """A Verilog net reference (`a`, `cnt[2]`, `\\odd$name `, `\\cnt[0]$x `) as a SPICE node name."""
     ref = ref.strip()
-    if ref.startswith("\\"):
+    escaped = ref.startswith("\\")
+    if escaped:
         ref = ref[1:].strip()
     m = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_$.]*)\s*(?:\[\s*(\d+)\s*\])?", ref)
     if not m:
+        if escaped and ref and not re.search(r"\s", ref):
+            return spice_name(ref)
         raise NetlistError(f"cannot read net reference '{ref}'")
     base, bit = m.group(1), m.group(2)
-    base = re.sub(r"[^A-Za-z0-9_]", "_", base)
+    base = spice_name(base)
     return f"{base}_{bit}" if bit is not None else base
+
+
+class NameTable:
+    """SPICE names handed out so far, each with the Verilog name it came from; a second Verilog name fails, and with
+    unique (instances) so does a second use of one name."""
+
+    def __init__(self, kind, unique=False):
+        self.kind = kind
+        self.unique = unique
+        self.seen = {}
+
+    def add(self, spice, verilog):
+        verilog = re.sub(r"\s+", "", verilog).lstrip("\\")
+        key = spice.lower()
+        if key in self.seen:
+            if self.seen[key] != verilog:
+                raise NetlistError(f"{self.kind}s '{self.seen[key]}' and '{verilog}' would both be '{spice}' in SPICE")
+            if self.unique:
+                raise NetlistError(f"two {self.kind}s named '{verilog}'")
+        self.seen[key] = verilog
+        return spice
 
 
 def strip_comments(text):
@@ -56,12 +109,17 @@ def strip_comments(text):
     return re.sub(r"//[^\n]*", " ", text)
 
 
-def parse(text, top):
+def parse(text, top, nets=None):
     """Return (ports, instances, aliases) of module TOP.
 
     ports: list of port names in the module header; instances: list of (cell, name, {pin: net});
-    aliases: list of (lhs, rhs) net pairs from assign statements.
+    aliases: list of (lhs, rhs) net pairs from assign statements. Net names are SPICE names, entered in NETS.
     """
+    nets = nets if nets is not None else NameTable("net")
+
+    def node(ref):
+        return nets.add(net_name(ref), ref)
+
     text = strip_comments(text)
     m = re.search(r"\bmodule\s+(\S+?)\s*\((.*?)\)\s*;(.*?)\bendmodule\b", text, flags=re.S)
     if not m:
@@ -82,7 +140,7 @@ def parse(text, top):
             lhs, rhs = am.group(1), am.group(2)
             if re.match(r"^\d*'[bhdo]", rhs) or re.match(r"^\d+$", rhs):
                 raise NetlistError(f"constant assigned to {lhs}: tie cells must drive constants")
-            aliases.append((net_name(lhs), net_name(rhs)))
+            aliases.append((node(lhs), node(rhs)))
             continue
         im = re.fullmatch(r"(\S+)\s+(\S+)\s*\((.*)\)", stmt)
         if not im:
@@ -95,7 +153,7 @@ def parse(text, top):
                 raise NetlistError(f"{name}: pin {pin} connected twice")
             if ref and (re.match(r"^\d*'[bhdo]", ref) or re.match(r"^\d+$", ref)):
                 raise NetlistError(f"{name}.{pin}: constant '{ref}' on a pin; tie cells must drive constants")
-            conns[pin] = net_name(ref) if ref else None
+            conns[pin] = node(ref) if ref else None
         leftover = re.sub(r"\.(\w+)\s*\(([^()]*)\)", "", conns_text).replace(",", "").strip()
         if leftover:
             raise NetlistError(f"{name}: cannot read connections '{leftover[:40]}' (named connections only)")
@@ -127,15 +185,17 @@ def resolve_aliases(aliases, ports):
     return find
 
 
-def to_spice(text, kit_pins, top, ports):
-    vports, instances, aliases = parse(text, top)
+def to_spice(text, kit_pins, top, ports, origin=None, outputs=None):
+    nets, names = NameTable("net"), NameTable("instance", unique=True)
+    vports, instances, aliases = parse(text, top, nets)
     want = [p for p in ports if p not in POWER.values()]
-    if sorted(net_name(p) for p in vports) != sorted(want):
+    if sorted(nets.add(net_name(p), p) for p in vports) != sorted(want):
         raise NetlistError(f"module ports {vports} differ from the ports asked for {want}")
     find = resolve_aliases(aliases, want)
     lines = []
     used = set()
     for cell, name, conns in instances:
+        instance = names.add(spice_name(name), name)
         if cell not in kit_pins:
             raise NetlistError(f"{name}: cell '{cell}' is not in the kit's SPICE")
         order = kit_pins[cell]
@@ -148,20 +208,23 @@ def to_spice(text, kit_pins, top, ports):
                 if pin in conns:
                     raise NetlistError(f"{name}: power pin {pin} connected in the netlist")
                 nodes.append(POWER[pin])
-            elif pin not in conns:
+            elif pin not in conns and pin not in (outputs or {}).get(cell, ()):
                 raise NetlistError(f"{name}: pin {pin} of {cell} is not connected")
-            elif conns[pin] is None:
-                nodes.append(f"nc_{net_name(name)}_{pin}")
+            elif conns.get(pin) is None:
+                if outputs and cell in outputs and pin not in outputs[cell]:
+                    raise NetlistError(f"{name}: input {pin} of {cell} left open")
+                nodes.append(nets.add(f"nc_{instance}_{pin}", f"{name}.{pin}"))
             else:
                 n = find(conns[pin])
                 nodes.append(n)
                 used.add(n)
-        lines.append(f"X{net_name(name)} {' '.join(nodes)} {cell}")
+        lines.append(f"X{instance} {' '.join(nodes)} {cell}")
     for p in want:
         if find(p) != p or p not in used:
             raise NetlistError(f"port '{p}' reaches no cell pin")
+    origin = origin or f"the Yosys netlist of rtl/{top}.sv"
     head = [
-        f"* {top}: kit-cell netlist generated by scripts/ctrl_spice.py from the Yosys netlist of rtl/{top}.sv.",
+        f"* {top}: kit-cell netlist generated by scripts/ctrl_spice.py from {origin}.",
         "* Generated file; the kit's cell subcircuits are not included.",
         f".subckt {top} {' '.join(ports)}",
     ]
@@ -175,11 +238,14 @@ def main(argv=None):
     ap.add_argument("out")
     ap.add_argument("--top", default="ashmod_ctrl")
     ap.add_argument("--ports", default=DEFAULT_PORTS)
+    ap.add_argument("--liberty", help="the kit cells' Liberty, for their output pins")
+    ap.add_argument("--origin", help="what the netlist came from, for the header")
     a = ap.parse_args(argv)
     try:
         with open(a.netlist) as f:
             text = f.read()
-        spice = to_spice(text, read_kit_pins(a.kit_spice), a.top, a.ports.split())
+        outputs = read_output_pins(a.liberty) if a.liberty else None
+        spice = to_spice(text, read_kit_pins(a.kit_spice), a.top, a.ports.split(), a.origin, outputs)
     except (OSError, NetlistError) as e:
         print(f"ctrl_spice: {e}", file=sys.stderr)
         return 1

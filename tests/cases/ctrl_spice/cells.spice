@@ -7,3 +7,7 @@
 .ends
 .subckt sg13g2_tiehi L_HI VDD VSS
 .ends
+.subckt sg13g2_antennanp A VDD VSS
+.ends
+.subckt sg13g2_fill_1 VDD VSS
+.ends
