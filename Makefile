@@ -34,10 +34,10 @@ build/ctrl_flow/ashmod_ctrl.spice: rtl/ashmod_ctrl.sv flow/ctrl/config.mk flow/c
 	bash scripts/ctrl_flow.sh build/ctrl_flow
 typical signoff soak pd-samples model-sweep int1-sine: ctrl-flow
 
-# The sequencer's self-checking bench and reset test in Icarus, on the RTL and the synthesised netlist, as the
-# ctrl_tb bench runs them; logs and figures in build/ctrl_tb.
+# The sequencer's self-checking bench and reset test in Icarus, on the RTL, the synthesised netlist and the flow's
+# final netlist, as the ctrl_tb bench runs them; logs and figures in build/ctrl_tb.
 .PHONY: ctrl-tb
-ctrl-tb: ctrl
+ctrl-tb: ctrl ctrl-flow
 	$(PY) scripts/ctrl_tb.py build/ctrl_tb
 
 # The main job: the whole circuit on transistors at the typical corner, its figures printed.

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """The command bench ctrl_tb: the sequencer's self-checking bench (benches/ctrl_tb.sv) and its reset test
-(benches/ctrl_reset.sv) in Icarus, each on the RTL and on the synthesised netlist of kit cells. Prints failures and
-unknown_outputs, each the sum over the two views, and the figure of each view beside them."""
+(benches/ctrl_reset.sv) in Icarus, each on the RTL, on the synthesised netlist of kit cells and on the stock flow's
+final netlist. Prints failures and unknown_outputs, each the sum over the three views, and the figure of each view
+beside them."""
 import argparse
 import os
 import re
@@ -12,6 +13,7 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 RTL = os.path.join(ROOT, "rtl", "ashmod_ctrl.sv")
 NETLIST = os.path.join(ROOT, "build", "ctrl", "ashmod_ctrl.v")
+ROUTED = os.path.join(ROOT, "build", "ctrl_flow", "ashmod_ctrl.v")
 KIT_MODELS = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
 RUN_SECONDS = 300
 LISTED = 20
@@ -116,7 +118,7 @@ def run_bench(top, program, out, view):
     return bad
 
 
-def bench(out, rtl, netlist):
+def bench(out, rtl, netlist, routed):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} (Icarus Verilog) is not on PATH")
@@ -126,8 +128,11 @@ def bench(out, rtl, netlist):
         raise BenchError(f"the RTL is missing: {rtl}")
     if not os.path.isfile(netlist):
         raise BenchError(f"the synthesised netlist is missing: {netlist} (make ctrl writes it)")
+    if not os.path.isfile(routed):
+        raise BenchError(f"the flow's final netlist is missing: {routed} (make ctrl-flow writes it)")
     os.makedirs(out, exist_ok=True)
-    views = {"rtl": [rtl], "gates": [netlist, *cell_models(os.path.join(os.environ["PDK_ROOT"], KIT_MODELS), out)]}
+    models = cell_models(os.path.join(os.environ["PDK_ROOT"], KIT_MODELS), out)
+    views = {"rtl": [rtl], "gates": [netlist, *models], "routed": [routed, *models]}
 
     programs = {(top, view): compile_bench(top, design, out, view) for top in BENCHES for view, design in views.items()}
     counts = {(top, view): run_bench(top, program, out, view) for (top, view), program in programs.items()}
@@ -146,12 +151,15 @@ def main(argv=None):
     parser.add_argument("out", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--rtl", default=RTL, help="the sequencer's RTL (default: rtl/ashmod_ctrl.sv)")
     parser.add_argument("--netlist", default=NETLIST, help="its gate netlist (default: build/ctrl/ashmod_ctrl.v)")
+    parser.add_argument("--routed", default=ROUTED,
+                        help="the stock flow's final netlist (default: build/ctrl_flow/ashmod_ctrl.v)")
     arguments = parser.parse_args(argv)
     out = arguments.out or os.environ.get("SIGNOFF_DIR")
     try:
         if not out:
             raise BenchError("no run folder: give one, or run under signoff ($SIGNOFF_DIR)")
-        lines = bench(os.path.abspath(out), os.path.abspath(arguments.rtl), os.path.abspath(arguments.netlist))
+        lines = bench(os.path.abspath(out), os.path.abspath(arguments.rtl), os.path.abspath(arguments.netlist),
+                      os.path.abspath(arguments.routed))
     except BenchError as error:
         print(f"ctrl_tb: {error}", file=sys.stderr)
         return 1

@@ -108,9 +108,11 @@ def synthesised(tmp_path, rtl_text):
     return rtl, build / "ashmod_ctrl.v"
 
 
-def bench(tmp_path, rtl, netlist, env=None):
+def bench(tmp_path, rtl, netlist, routed=None, env=None):
+    # the routed view takes the synthesised netlist unless a test gives another
+    routed = netlist if routed is None else routed
     result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "run"), "--rtl", str(rtl), "--netlist",
-                             str(netlist)], capture_output=True, text=True, env=env)
+                             str(netlist), "--routed", str(routed)], capture_output=True, text=True, env=env)
     found = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)
@@ -134,8 +136,19 @@ def test_rtl_passes(tmp_path):
     rtl, netlist = synthesised(tmp_path, rtl_text())
     result, found = bench(tmp_path, rtl, netlist)
     assert result.returncode == 0, result.stderr
-    assert found == {"failures_rtl": 0, "failures_gates": 0, "unknown_outputs_rtl": 0, "unknown_outputs_gates": 0,
-                     "failures": 0, "unknown_outputs": 0}
+    assert found == {"failures_rtl": 0, "failures_gates": 0, "failures_routed": 0, "unknown_outputs_rtl": 0,
+                     "unknown_outputs_gates": 0, "unknown_outputs_routed": 0, "failures": 0, "unknown_outputs": 0}
+
+
+def test_wrong_routed_netlist_fails_in_its_view_alone(tmp_path):
+    good_rtl, good_netlist = synthesised(tmp_path / "good", rtl_text())
+    _, bad_netlist = synthesised(tmp_path / "bad", wrong("4'd13", "4'd14"))
+    result, found = bench(tmp_path, good_rtl, good_netlist, routed=bad_netlist)
+    assert result.returncode == 0, result.stderr
+    assert found["failures_rtl"] == 0
+    assert found["failures_gates"] == 0
+    assert found["failures_routed"] > 0
+    assert found["failures"] == found["failures_routed"]
 
 
 @pytest.mark.parametrize("old, new", [
@@ -150,7 +163,7 @@ def test_wrong_copy_fails_in_both_views(tmp_path, old, new):
     assert result.returncode == 0, result.stderr
     assert found["failures_rtl"] > 0
     assert found["failures_gates"] > 0
-    assert found["failures"] == found["failures_rtl"] + found["failures_gates"]
+    assert found["failures"] == found["failures_rtl"] + found["failures_gates"] + found["failures_routed"]
 
 
 def test_output_without_reset_is_unknown(tmp_path):
@@ -159,13 +172,21 @@ def test_output_without_reset_is_unknown(tmp_path):
     assert result.returncode == 0, result.stderr
     assert found["unknown_outputs_rtl"] > 0
     assert found["unknown_outputs_gates"] > 0
-    assert found["unknown_outputs"] == found["unknown_outputs_rtl"] + found["unknown_outputs_gates"]
+    assert found["unknown_outputs"] == (found["unknown_outputs_rtl"] + found["unknown_outputs_gates"]
+                                        + found["unknown_outputs_routed"])
 
 
 def test_missing_netlist_fails(tmp_path):
     result, found = bench(tmp_path, RTL, tmp_path / "missing.v")
     assert result.returncode != 0
     assert "netlist is missing" in result.stderr
+    assert found == {}
+
+
+def test_missing_routed_netlist_fails(tmp_path):
+    result, found = bench(tmp_path, RTL, RTL, routed=tmp_path / "missing.v")
+    assert result.returncode != 0
+    assert "final netlist is missing" in result.stderr
     assert found == {}
 
 
