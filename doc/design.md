@@ -558,6 +558,74 @@ All figures are schematic (kit models, no layout), from the block benches (bench
   - ctrl_pd: clock held low, en low: i(vdd) 5.02 nA; en high with the clock held: bias_en 1, rst stays 1,
     5.05 nA.
 
+### ashmod_ctrl through the stock flow (flow/ctrl, scripts/ctrl_flow.sh)
+
+We run rtl/ashmod_ctrl.sv through the kit's stock OpenROAD flow (platform ihp-sg13g2) with `make ctrl-flow`. Its
+final netlist, written with its fill cells, is the ashmod_ctrl cell that pd simulates (R3); mod and agree run the
+RTL in d_cosim. slang reads the RTL (SYNTH_HDL_FRONTEND = slang), the same front end as `make ctrl`. The flow
+repairs at CORNERS = slow fast on the kit's Liberty (1.08 V 125 C and 1.32 V -40 C) with a hold margin of 0.1 ns,
+and the SDC derates cell and net delays by 5 %, early and late. FILL_CELLS holds only sg13g2_fill_1 to fill_8,
+because a decap_8 leaks 0.66 nA at typical, and the script fails on any decap in the final netlist. The
+platform's power grid sets the die at 93.12 x 94.50 um (19.5 % utilization): its TopMetal straps need 53.6 um of
+core each way and its ring a 16.5 um margin. Routing tracks sit on the cells' grid (0.48 um across, 0.42 um up)
+with a global-routing adjustment of 0.3, and CTS_CLUSTER_SIZE is 8 because the Liberty fanout limit binds the
+clock tree.
+
+The SDC assumes:
+- clk at 64 kHz.
+- en is asynchronous. Its release must reach every flop and bias_en within 1 us. Removal is not timed, because
+  only sync1 can take a 1 at the release and sync2 gives it a period.
+- y changes only after clk falls (the comparator decides in the gap after p1 and its latch holds through the high
+  half), so it is constrained from the falling edge, between 0 and 100 ns.
+- rst, rsh, valid and bs settle within half a period of the rising edge into 10 fF, every input driven by a
+  sg13g2_buf_1.
+
+The flow's reports time both corners in one session, so scripts/ctrl_sta.tcl times each corner alone on
+6_final.odb, 6_final.spef and 6_final.sdc, and scripts/ctrl_flow_report.py prints the worse of setup and hold at
+each. KLayout's DRC uses the flow's minimal deck with its density rules off, because density is judged on the
+finished chip after fill.
+
+| figure (make ctrl-flow on 86179ab, layout) | value |
+|---|---|
+| violations (router DRC, antenna, KLayout DRC, setup, hold, slew, cap, fanout) | 0 |
+| worst slack, slow / fast (hold, sync1 to sync2) | 0.2934 / 0.1242 ns |
+| cells | 9 flops, 11 buffers, 1 clock-tree dummy load, 1 tie, 206 fill, no decap, no antenna diode |
+| Liberty leakage at typical | 6.78 nA (5.65 nA for the 27 cells of make ctrl) |
+| pd at tt on this netlist (signoff sim, one run) | i_pd 10.54 nA, i_active 3.925 uA (9.29 nA and 3.914 uA on make ctrl's netlist, CI of 02c76a6) |
+| run time, 2 cores | about 1 minute |
+
+### Sequencer bench and reset test (benches/ctrl_tb.sv, benches/ctrl_reset.sv, scripts/ctrl_tb.py)
+
+We check the sequencer in Icarus against a cycle model written from the control sequence rather than from the RTL.
+The model counts the clk rising edges taken with en high since en rose. It expects rst to fall and rsh to rise on
+edge 16, valid to rise on edge 32, bs to hold y from the last edge, and every output to be cleared while en is
+low. The bench runs the clock at 64 kHz and compares all five outputs with the model 0.1 ns after every clk edge
+and every en change: 4020 checks on each of three views, the RTL, the netlist that make ctrl writes and the stock
+flow's final netlist, the last two with the kit's Verilog cell models.
+
+Its cases are:
+- en raised and lowered at 20 phases (1 ns either side of both clk edges, and 16 phases spread over the period);
+- pulses over no edge and over 1 to 33 edges, falling 1 ns after an edge or 1 ns before the next;
+- 2 ns low glitches after valid;
+- the clock stopped high and low before the release, before valid and after valid, then resumed;
+- en lowered and raised again while the clock is stopped;
+- random y from a fixed seed, changing a quarter period after each edge.
+
+The reset test holds en, clk and y unknown for 100 ns, as while the supply ramps. It then samples every output
+eight times a period and after every clk and en change through enable, release, valid, disable and a stopped
+clock, and counts each unknown or floating value (516 samples a view). The figures of ctrl_tb are the sums over
+the views (rows ctrl_bench and ctrl_reset). The planted fault release_count_15 moves the release to edge 15 and
+valid to edge 31, and ctrl_tb counted 592 failures with it on the two views it then had. Icarus 13 rejects the kit
+models' `ifnone` edge-sensitive timing paths, so the script simulates a copy of the cell models without them;
+those paths carry zero delays only.
+
+Both simulations are zero-delay. An en change 1 ns from a clk edge lies outside the kit flop's recovery window (at
+most 0.80 ns in the slow Liberty), so there the model's edge count is also the circuit's. Changes inside that
+window, where edge 1 may be either of two edges, and metastability of the first synchronizer flop are not
+simulated. Cell delays, setup, hold and minimum pulse widths are judged by ctrl_flow, not here. A 2 ns en glitch
+is taken as a full reset, while the slow Liberty asks for up to 4.1 ns of RESET_B low at its slowest input slew,
+so the datasheet asks for en low at least one clock period.
+
 ### clkgen (ip/clkgen.spice), ports vdd vss clk en y p1 p1b p1e p1eb p2 p2b p2e p2eb pc dpb dn
 - Gate latches: a = en*(NOT clk + a) (OAI21 + inverter; opens while clk is low), b = clk*a + en*b*(NOT clk + a)
   (complex gate + inverter; passes a while clk is high, consensus term for a hazard-free hold). p1 is requested by
