@@ -147,6 +147,22 @@ int1-sine: deps ctrl layout
 int1-fullscale: deps layout
 	$(PY) scripts/int1_records.py int1-fullscale --out $(RECORDS_OUT)/int1-fullscale
 
+# Whole-circuit records (outside CI), each in its section of doc/mod_records.md, failures too: mod at tt with en in
+# the middle of the clock's low half (the second placement of R6), and the ones density against DC input on
+# transistors at seven levels beside the model and the ideal loop (five ngspice runs at once). The runs go to
+# build/records/TARGET; datasheet-plots draws the datasheet's curves from them and from doc/model_sweep.md.
+.PHONY: mod-second-phase dc-sweep datasheet-plots
+mod-second-phase: deps ctrl ctrl-flow layout
+	$(PY) scripts/mod_records.py mod-second-phase --out build/records/mod-second-phase
+
+dc-sweep: deps ctrl layout
+	$(PY) scripts/mod_records.py dc-sweep --out build/records/dc-sweep
+
+datasheet-plots: deps
+	@$(PY) -c "import matplotlib" 2>/dev/null || $(PY) -m pip install -q --disable-pip-version-check matplotlib \
+	  || { echo "make datasheet-plots: matplotlib is missing and pip could not install it" >&2; exit 1; }
+	$(PY) scripts/datasheet_plots.py --dc-sweep build/records/dc-sweep --model-sweep doc/model_sweep.md --out doc
+
 # The whole sign-off, every configuration.
 signoff: ctrl
 	signoff run $(CFG)

@@ -19,6 +19,9 @@ sys.path.insert(0, ROOT)
 from model import loop as model_loop  # noqa: E402
 from model import params as model_params_file  # noqa: E402
 
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import record_doc  # noqa: E402
+
 _SPEC = importlib.util.spec_from_file_location("model_params", os.path.join(ROOT, "scripts", "model_params.py"))
 mp = importlib.util.module_from_spec(_SPEC)
 _SPEC.loader.exec_module(mp)
@@ -450,29 +453,7 @@ INTRO = [
 
 
 def write_record(path, target, lines):
-    sections = {}
-    if os.path.isfile(path):
-        with open(path) as handle:
-            current, name = [], None
-            for line in handle.read().splitlines():
-                if line.startswith("## "):
-                    if name:
-                        sections[name] = current
-                    name, current = line[3:].strip(), [line]
-                elif name:
-                    current.append(line)
-            if name:
-                sections[name] = current
-    sections[target] = lines
-    text = list(INTRO)
-    for name in SECTIONS:
-        body = sections.get(name, [f"## {name}", "", "Not run yet."])
-        while body and not body[-1].strip():
-            body = body[:-1]
-        text += [""] + body
-    with open(path + ".partial", "w") as handle:
-        handle.write("\n".join(text) + "\n")
-    os.replace(path + ".partial", path)
+    record_doc.write_sections(path, target, lines, INTRO, SECTIONS)
 
 
 def main(argv=None):
