@@ -39,10 +39,12 @@ Design notes and Design failures (doc/) hold the longer stories.
      - handled; the term is the largest single cost of SNDR at tt
    * - R3
      - kit cells leak more than planned; decap fill; mod simulated an unrouted netlist
-     - The sequencer has 9 flops; mod and pd simulate its synthesised kit-cell netlist. The flow (fill cells
-       only) and mod on its routed netlist come with ctrl_flow.
-     - ctrl_pd: 5.0 nA with the clock held (tt); pd's i_pd_na on the whole macro.
-     - partly: flops and the synthesised netlist done; routed netlist pending (ctrl_flow)
+     - The sequencer has 9 flops. It goes through the kit's stock flow with fill cells only (FILL_CELLS
+       sg13g2_fill_1 to fill_8, the flow script fails on a decap in the final netlist), and pd simulates the
+       flow's final netlist, fill cells included. mod and agree run the RTL in d_cosim (R17).
+     - make ctrl-flow on 86179ab: 206 fill cells, no decap, Liberty leakage 6.78 nA at typical (5.65 nA before
+       the flow); pd at tt on that netlist 10.54 nA (signoff sim, one run); pd in CI on the same netlist.
+     - handled
    * - R4
      - low-Vth long switches at the virtual grounds multiply the OTA offset through G*vos
      - Every switch on vg1, vg2 and the sampling capacitors' right plates is a short narrow NMOS (W 0.39-0.45
@@ -71,7 +73,8 @@ Design notes and Design failures (doc/) hold the longer stories.
        period that ends at t0 + 30 us.
      - clkgen_tr: first p1 15.62 us after en at that placement, 6.81 us with en 1 us into a low half (every
        corner, clkgen of commit b17077e); pd's ibias_err_pct and vint_err_mv.
-     - handled; the second placement as a recorded make target pending (mod_second_placement)
+     - handled; make mod-second-phase (doc/mod_records.md, en in the middle of the low half, tt, commit
+       e2efea3): rst on edge 16, valid on edge 32, ones density 0.625, the same as en 10 ns after a rising edge
    * - R7
      - in power-down the bias block cut the diode the bench's reference feeds
      - ibias is tied to vss while disabled; the benches switch the reference with en through a 1 ns edge,
@@ -81,10 +84,12 @@ Design notes and Design failures (doc/) hold the longer stories.
      - handled
    * - R8
      - the clock stopped while enabled leaves valid high on stale data
-     - Datasheet rule (en falls before clk stops); pd lets en fall before the clock is held. ctrl_tb's
-       clock-stop cases come with the logic's bench.
-     - pd (en falls after period 24, clock held from a low half).
-     - partly: the rule is in the bench; ctrl_tb and the datasheet pending
+     - Datasheet rule (en falls before clk stops, Operating sequence); pd lets en fall before the clock is held.
+       ctrl_tb stops the clock high and low before the release, before valid and after valid, and toggles en at
+       20 phases and while the clock is stopped, on the RTL, the synthesised and the routed netlist.
+     - pd (en falls after period 24, clock held from a low half); ctrl_tb 0 failures of 4020 checks a view
+       (scripts/ctrl_tb.py on d003192).
+     - handled (a clock-loss detector is later work)
    * - R9
      - CI time
      - One mod run timed at each corner; CI's wall time in the closing note of each landing.

@@ -69,22 +69,28 @@ built yet, stand in signoff/pending.
 
 Set-up on a fresh machine of this kind (the EDA tools and the IHP kit under PDK_ROOT are part of the machine):
 
-    make typical     # the main job: builds the sequencer and int1's layout, runs the whole circuit (mod) at tt
+    make typical     # the main job: builds the sequencer (synthesis and the stock flow) and int1's layout, and
+                     # runs the whole circuit (mod) at tt
     make test        # the project's tests (installs pytest first): mod's, pd's and cmp_tr's measurements, the
                      # soak's reading of runs, the Tian fragment, gm/ID sweep, netlist writer, results table,
-                     # the layout rule measure
+                     # the layout rule measure, the model, the sequencer bench and flow report readers
 
 `make layout` draws int1 (layout/int1.py writes build/int1.gds with gdstk around the kit's PCells, installing
 gdstk from PyPI when it is missing); `make layout-rules` measures LU.b and the wide-line spacings on it; `make
 layout-png` renews doc/layout_int1.png. `make signoff` runs the whole sign-off (`signoff run signoff/ashmod.toml`);
 `make gmid` writes the device tables;
-`make block BENCH=NAME CORNER=C` runs one block bench (benches/blocks.toml). `make soak` (outside CI) runs the block soak decks and CI's decks at full length, each once more perturbed, and adds every
+`make block BENCH=NAME CORNER=C` runs one block bench (benches/blocks.toml). `make ctrl-flow` takes the
+sequencer through the kit's stock OpenROAD flow into build/ctrl_flow (its final netlist is what pd simulates), and
+`make ctrl-tb` runs its self-checking bench and reset test in Icarus. `make soak` (outside CI) runs the block soak decks and CI's decks at full length, each once more perturbed, and adds every
 stop and the stop rate to doc/soak.md; PART=blocks or PART=decks runs one part. `make crossings` (outside CI)
 runs each block's shortest bench at the five crossings of supply, temperature and passives (doc/crossings.md);
 `make pd-samples` runs pd on the 8 mismatch samples at tt and lists int2's reset error on each. `make model-sweep`
 (outside CI) runs the model bench at tt, ss_cold and ff_hot and the model's SNDR against input level on each
-corner's parameters (doc/model_sweep.md).
-CI (`.ci/run`) installs what it uses, builds the sequencer and int1's layout, runs `make test`, then `signoff run`
+corner's parameters (doc/model_sweep.md). `make mod-second-phase` and `make dc-sweep` (outside CI) run the
+whole circuit with en in the clock's low half and at seven DC inputs (doc/mod_records.md), and `make
+datasheet-plots` draws the datasheet's curves from them (doc/datasheet.md).
+CI (`.ci/run`) installs what it uses, builds the sequencer (synthesis and the stock flow) and int1's layout, runs
+`make test`, then `signoff run`
 on every configuration in signoff/ (ashmod.toml, whose benches simulate int1's extracted netlist, and int1.toml:
 DRC, LVS, extraction, pm_int1 on the extracted netlist and the layout faults), prints `make layout-rules`,
 signoff/pending and the sign-off's wall and CPU times, and fails on SIGNOFF FAIL or ERROR.
@@ -96,8 +102,10 @@ signoff/pending and the sign-off's wall and CPU times, and fails on SIGNOFF FAIL
   mismatch samples. Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
   everything that fails stands in signoff/pending.
 - ngspice (with the kit's OSDI models), Yosys (with read_slang), Icarus Verilog (mod runs the sequencer's RTL in
-  d_cosim, benches/ctrl_cosim.inc; pd runs its kit cells), Python 3 with pytest, NumPy and gdstk, KLayout's Python module
-  ($PYTHON_EXE, for the kit's PCells and the layout rule measure), GNU make.
+  d_cosim, benches/ctrl_cosim.inc; ctrl_tb runs its benches), OpenROAD-flow-scripts with OpenROAD and OpenSTA
+  ($FLOW_HOME, platform ihp-sg13g2) and KLayout for the sequencer's flow, Python 3 with pytest, NumPy and gdstk
+  (matplotlib for the datasheet's plots), KLayout's Python module ($PYTHON_EXE, for the kit's PCells and the
+  layout rule measure), GNU make.
 
 ## Layout of the project
 
@@ -108,8 +116,9 @@ signoff/pending and the sign-off's wall and CPU times, and fails on SIGNOFF FAIL
 | model/ | the loop model in numpy (`python3 -m model sndr|density|sweep`), its equations in doc/model.md |
 | faults/ | planted faults, patches that the sign-off applies to a copy (each says that it is a deliberate test bug) |
 | rtl/ | the sequencer, ashmod_ctrl.sv |
-| benches/ | plain ngspice decks: mod, pd, stab1, stab2, noise1 (locked), the model's parameter decks (model_*), each block's own benches, the power-down breakdown (pd_blocks), the block soak decks; blocks.toml and crossings.toml configure them |
-| scripts/ | the command benches model and agree (model_bench.py, model_params.py), the model sweep, gm/ID table sweep, sequencer synthesis and its SPICE writer, the soak, the README's results table, the layout rule measure, the layout PNG |
+| flow/ | the sequencer's stock-flow set-up (flow/ctrl: config.mk, constraint.sdc) |
+| benches/ | plain ngspice decks: mod, pd, stab1, stab2, noise1 (locked), the sequencer's Icarus benches (ctrl_tb.sv, ctrl_reset.sv), the model's parameter decks (model_*), each block's own benches, the power-down breakdown (pd_blocks), the block soak decks; blocks.toml and crossings.toml configure them |
+| scripts/ | the command benches model and agree (model_bench.py, model_params.py), ctrl_tb (ctrl_tb.py) and ctrl_flow (ctrl_flow.sh, ctrl_sta.tcl, ctrl_flow_report.py), the whole-circuit records and the datasheet's plots, the model sweep, gm/ID table sweep, sequencer synthesis and its SPICE writer, the soak, the README's results table, the layout rule measure, the layout PNG |
 | signoff/ | the sign-off configurations (ashmod.toml, int1.toml), the locked limits copy, the pending list |
 | tests/ | the project's own tests; tests/cases/ holds the inputs they write |
-| doc/ | design notes (design.md), design failures (failures.md), the review table (design_review.rst), the soak record (soak.md), the crossings (crossings.md), attempts at unmet figures (attempts/) |
+| doc/ | the datasheet (datasheet.md), design notes (design.md), design failures (failures.md), the review table (design_review.rst), the soak record (soak.md), the crossings (crossings.md), attempts at unmet figures (attempts/) |

@@ -15,8 +15,8 @@ bench is run once at five of them, outside CI:
 x_ss_cold is the locked ss_cold corner under its crossing name. The other three each move one axis away from a
 locked corner. x_ff_low takes ff_hot to the low supply, and x_ss_bcs and x_ff_wcs swap the passives against the
 devices. x_ss_high takes slow devices to the high supply, cold, with bcs passives: the review of the
-short clock chains found the comparator's window narrowest there. It was added with that change, and so far only
-clkgen and cmp have run at it.
+short clock chains found the comparator's window narrowest there. It was added with that change; clkgen and cmp
+ran at it first, the other blocks later (The other blocks at x_ss_high).
 
 ## How the runs are made
 
@@ -177,6 +177,27 @@ of 5 deg of pm_int1 at tt and ff_hot. The case stays open, listed in signoff/pen
 
 No block stopped at a crossing, and every locked row that the benches carry (pm_int1, pm_int1_hold, pm_int2,
 pm_int2_hold) holds at all four.
+
+## The other blocks at x_ss_high
+
+`make crossing/BLOCK/x_ss_high` for bias, ota1, int1, ota2, int2 and ctrl, on the cells of commit 02c76a6 (the
+ip/ netlists are unchanged since), schematic int1 as benches/crossings.toml lists it:
+
+| figure | x_ss_high | ss_cold or tt (CI of 02c76a6 or the tables above) |
+|---|---|---|
+| bias_tr: branch currents (uA), settling (us), power-down (nA) | 0.252 / 0.105 / 0.29 | |
+| ota1_ol: current (uA), DC gain (dB), GBW (MHz), follower pm (deg) | 2.45 / 70.5 / 0.81 / 61.5 | |
+| ota2_ac: current (uA), gain (dB), GBW (MHz), open-loop pm (deg) | 1.26 / 75.7 / 1.61 / 101.6 | |
+| stab2: pm_deg / pm_hold_deg | 99.0 / 109.7 | 109.8 / 121.6 at ss_cold |
+| ctrl_pd: i(vdd) en low / en high, clock held (nA) | 0.74 / 0.75 | |
+| stab1: pm_deg / pm_hold_deg | no figure: the operating point failed | 77.9 / 74.9 at ss_cold |
+
+stab1 stopped at x_ss_high in its first operating point, before the sweeps: Newton, gmin and source stepping and
+the 100 ms transient fallback all failed ('Transient op failed, timestep too small'). The bench's nodesets are
+to blame, not the loop. A copy of the run without the nodeset on ib, or without the two on ota1's tail node
+(0.82 V, set for 1.2 V), ran whole: pm_deg 69.0 and pm_hold_deg 75.9 to 76.0 deg, vo 4.8 to 8.2 mV from vcm. The
+same change in benches/stab1.sp broke stab1 at tt (the op 12.9 mV from its sweep, the reset pair at 0.89 GOhm)
+and was not kept. The integrator holds its margins at x_ss_high; the bench's start-up there stays open.
 
 ## Power-down at 105 C
 
