@@ -370,3 +370,22 @@ signoff/ashmod.toml).
 - The comparator's hysteresis read -0.23 uV at ss_cold against a search resolution of 0.49 uV, and the model's
   range check stopped on it. A hysteresis below the search's resolution has no defined sign, and a comparator whose
   memory favours the other decision is a circuit the equation describes, so the model now takes either sign.
+
+## Sequencer flow and bench
+
+- **The stock flow stopped at the floorplan with PDN-0185** (first die about 80 um square). Cause: the platform's
+  TopMetal straps need 53.6 um of core each way, and its ring a 16.5 um margin. Fix: a 93.12 x 94.50 um die with
+  the core on the site and row grids (flow/ctrl/config.mk).
+- **scripts/ctrl_spice.py stopped on the flow's final netlist.** Cause: the clock tree's dummy load inverter has an
+  open output, which OpenROAD leaves out of the netlist. Fix: with the Liberty given, an output pin that the
+  netlist leaves open gets a node of its own; an open input still fails.
+- **KLayout's DRC of the routed sequencer gave 15 errors, all density rules.** Cause: an unfilled block fails the
+  density rules, which apply to the finished chip after metal fill. Fix: the flow's minimal deck runs with its
+  density rules off on the block.
+- **Icarus 13 would not compile the kit's Verilog cell models** ('sorry: ifnone with an edge-sensitive path is not
+  supported', 68 statements). Fix: scripts/ctrl_tb.py simulates a copy of the models without those statements,
+  which carry zero delays only.
+- **stab1 gave no figure at the crossing x_ss_high** (ss, 1.32 V, -40 C, bcs). Cause: its first operating point
+  failed with the bench's nodesets on ib and on ota1's tail node, which were set at 1.2 V. Without either, a copy
+  ran whole (pm 69.0 / 75.9 deg), but the same change made stab1 fail its checks at tt (op 12.9 mV from its sweep).
+  Not fixed: the bench stays as it is and the case is listed in signoff/pending.
