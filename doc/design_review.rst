@@ -201,13 +201,15 @@ Design notes and Design failures (doc/) hold the longer stories.
      - a change to what mod or pd simulates can bring stops that only a soak shows
      - `make soak PART=decks` runs on every change to what mod or pd simulates before CI: the short clock chains
        (commit 63565ab), the phase-window guard with looser tolerances in mod (commit 1424903), and int1's
-       extracted netlist in every bench (commit 8afc299).
+       extracted netlist in every bench (commit 8afc299); pd alone when the sequencer's netlist became the stock
+       flow's (commit 09a83da).
      - Soak of b054299 (doc/soak.md): 30 runs, 64.2 simulated ms, 1 stop (pd at ss_cold with en moved 3 ns,
        401.571 us, clkgen's g1_1 ramping through p1d's inverter); every deck as CI runs it whole. The soak of
        63565ab, with the faster comparator, stopped mod at ss_cold and was ended early. Soak of 1424903: 30 runs,
        64.38 simulated ms, no stop (95 % bound 0.047 a ms); the pd copy that stopped before ran whole. Soak of
        8afc299 (int1 extracted): 30 runs, 64.38 simulated ms, no stop; its wall times (9 to 16 min a run) are
-       longer than CI's because other simulations shared the machine.
+       longer than CI's because other simulations shared the machine. Soak of 09a83da, pd only (the flow's
+       netlist): 6 runs, 3.24 simulated ms, no stop.
      - handled
    * - R23
      - the DAC step kicks vg1 and x1 by up to -0.37 V at the start of p2; settling is slew-limited
