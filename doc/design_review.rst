@@ -195,8 +195,10 @@ Design notes and Design failures (doc/) hold the longer stories.
        25f4f10: 4067 s, about 420); mod 6.8 to 8.2 min a run with eight at once, pd 7.2 to 7.4 min; a whole mod at
        tt 396.7 against 682.3 CPU-seconds side by side before the guard (Attempts, mod's run time). With int1
        extracted in every bench and agree's three runs, CI of 02c76a6: the sign-off 1413 s and 136 CPU-minutes,
-       CI 1432 s; mod 7.1 to 8.1 min a run, pd 6.7 to 7.2, agree 7.7 to 8.0 with its parameter decks.
-     - handled
+       CI 1432 s; mod 7.1 to 8.1 min a run, pd 6.7 to 7.2, agree 7.7 to 8.0 with its parameter decks. With pd on
+       the stock flow's netlist, CI of ab029fc: the sign-off 1867 s and 173 CPU-minutes, CI 1958 s, pd 10.4 to
+       10.6 min; two attempts on pd's step control recorded (Attempts, mod's run time, 10 and 11).
+     - partly: CPU time handled; the 30-minute wall time missed in CI of ab029fc (signoff/pending, ci_wall_time)
    * - R22
      - a change to what mod or pd simulates can bring stops that only a soak shows
      - `make soak PART=decks` runs on every change to what mod or pd simulates before CI: the short clock chains

@@ -10,17 +10,18 @@ configurations that listed the same cells and benches; their run folders were no
 
 ## Margins at the locked rows
 
-From CI of commit 02c76a6 (`signoff run signoff/ashmod.toml` on a clean clone, kit models, 1 fF floor on every
-node; int1 extracted from its layout in mod, pd, stab1, model and agree, every other block schematic). The margin is
+From CI of commit ab029fc (`signoff run signoff/ashmod.toml` on a clean clone, kit models, 1 fF floor on every
+node; int1 extracted from its layout in mod, pd, stab1, model and agree, the sequencer in pd as the stock flow's
+final netlist, every other block schematic). The margin is
 the distance from the worst figure to the limit. The schematic figures of CI of ab79f66 are given where they differ.
 
 | row | limit | tt | ss_cold | ff_hot | worst | margin |
 |---|---|---|---|---|---|---|
 | ones_density (and _tt) | 0.605 to 0.645 | 0.625 | 0.625 | 0.625 | 0.625 | 0.020 (2.6 counts of 128) |
 | ones_density_mismatch, 8 samples at tt | 0.605 to 0.645 | 0.625 on 7, 0.633 on sample 5 | | | 0.633 | 0.012 |
-| i_active (uA) | at most 10 | 3.91 | | | 3.91 | 6.09 uA |
-| i_powerdown (nA) | at most 30 | 9.29 | | | 9.29 | 20.7 nA |
-| i_powerdown_hot, stretch (nA) | at most 300 | | | 656.8 | 656.8 | missed by 356.8 nA |
+| i_active (uA) | at most 10 | 3.92 | | | 3.92 | 6.08 uA |
+| i_powerdown (nA) | at most 30 | 10.54 | | | 10.54 | 19.5 nA (9.29 on the synthesised netlist, CI of 02c76a6) |
+| i_powerdown_hot, stretch (nA) | at most 300 | | | 798.3 | 798.3 | missed by 498.3 nA (656.8 on the synthesised netlist) |
 | bias_settle (%) | at most 2 | 0.00008 | 0.00008 | 0.00008 | 0.00008 | 2 % |
 | int_settle (mV) | at most 5 | 0.33 | 0.44 | 0.25 | 0.44 (ss_cold) | 4.56 mV (corners only; 0.54 to 5.50 mV on the 8 samples with ota2's offset, R14, on the schematic circuit of 25f4f10) |
 | pm_int1 (deg), extracted | at least 55 | 65.8 | 77.9 | 62.6 | 62.6 | 7.6 deg (schematic, ab79f66: 70.2 / 82.2 / 67.3) |
@@ -31,6 +32,9 @@ the distance from the worst figure to the limit. The schematic figures of CI of 
 | sndr (dB), model | at least 70 | 76.7 | 77.2 | 75.6 | 75.6 | 5.6 dB |
 | sndr_tt, stretch (dB), model | at least 78 | 76.7 | | | 76.7 | missed by 1.3 dB |
 | model_agreement | at most 0.016 | 0 | 0 | 0 | 0 | 0.016 (0.625 on transistors and model at each corner) |
+| ctrl_bench, ctrl_reset | 0 | 0 and 0 | | | 0 | (logic: RTL, synthesised and routed netlists) |
+| ctrl_routed | 0 | 0 | | | 0 | (the stock flow) |
+| ctrl_slack_slow / ctrl_slack_fast (ns) | at least 0 | 0.293 / 0.124 | | | 0.124 | 0.124 ns (hold, sync1 to sync2, at the fast Liberty) |
 
 The crossings (doc/crossings.md) leave pm_int1 at 67.5 deg (x_ff_low) and pm_int2 at 90.4 deg (x_ff_low) on the
 schematic, inside the margins above; they have not run on the extracted int1.
@@ -220,6 +224,12 @@ ran a mod run in 7.1 to 8.1 minutes (7.3 at tt, 7.1 at ss_cold, 7.5 at ff_hot, 7
 6.7 to 7.2 and agree in 7.7 to 8.0 with its parameter decks. The sign-off took 1413 s and 136 CPU-minutes, with
 int1.toml beside ashmod.toml. The 17 whole-circuit runs make three waves on eight cores (eight mod runs, then the
 last three samples with pd, then agree), so the wall time is about three run times plus the faults.
+
+In CI of ab029fc pd simulates the stock flow's final netlist, whose port buffers and clock tree take pd from 6.7 to
+7.2 minutes a run to 10.4 to 10.6 in the second wave. mod took 7.8 to 8.6 minutes in the first wave and 10.6 to
+11.0 in the second, agree 9.0 to 10.0, the faults 207 s with the flow's rebuild for the release-count fault. The
+sign-off took 1867 s and 173 CPU-minutes and the CI 1958 s, over its 30-minute aim (signoff/pending). Two attempts
+on pd's step control are recorded (Attempts, mod's run time, 10 and 11).
 
 ## ota1, int1, stab1, noise1
 

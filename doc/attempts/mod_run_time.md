@@ -140,3 +140,20 @@ sequencer's outputs, clkgen's latches and drivers, the comparator), 130 from 10 
 guard's breakpoints), and 56 in the quiet halves. Of the devices that every iteration evaluates, clkgen is the
 largest group (141 of about 280 MOS). Should the extracted int1 or a slower machine push mod past its 10 minutes,
 a clock generator with fewer devices is the next step.
+
+## 10. pd at mod's step control (commit ab029fc's circuit, copies only)
+
+With the sequencer as the stock flow's final netlist (fill cells, a clock tree and port buffers), pd took 10.4 to
+10.6 minutes a run in CI of ab029fc, against 6.7 to 7.2 in CI of 02c76a6, and the CI took 1958 s. pd keeps a 30 ns
+step limit and the sign-off's tolerances. What: trtol 20, reltol 3e-4 and a 300 ns limit, as mod runs, under the
+same phase-window guard. Figures (signoff sim, three corners at once): every run stopped, ss_cold at 3.71 us in
+the supply ramp, ff_hot at 362.5 us (xben.net1, the bench's en buffer) and tt at 456.3 us. pd has no guard for the
+supply ramp, and its clock-held windows see the sequencer's cells switch without the clock's breakpoints. Withdrawn.
+
+## 11. pd with a 100 ns limit and mod's supply-ramp guard (commit ab029fc's circuit, copies only)
+
+What: the step limit from 30 to 100 ns, with mod's pulse-train guard from 2 to 7 us of the supply ramp, the
+tolerances unchanged. Figures, four runs side by side: 505.1 CPU-seconds at tt against 578.1 for pd as it stands
+(1.14 times), 522.6 at ss_cold and 514.1 at ff_hot, every run whole, the figures within 0.05 % (i_pd 10.532 against
+10.536 nA at tt). Not kept: the gain (about 1.2 minutes on the critical path of CI) does not bring CI under its
+30 minutes alone, and it would need a soak of its own before CI.
