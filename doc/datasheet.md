@@ -68,8 +68,9 @@ must stay low for at least one clock period before it rises again.
 
 ## Performance
 
-Figures from CI of commit ab029fc (`signoff run signoff/ashmod.toml` on a clean clone, SIGNOFF PASS). Worst is over the corners the row names (tt 1.2 V 27 C; ss_cold 1.08 V -40 C with wcs passives;
-ff_hot 1.32 V 105 C with bcs) and, for the mismatch row, over 8 fixed-seed samples at tt.
+Figures from CI of commit ab029fc (`signoff run signoff/ashmod.toml` on a clean clone, SIGNOFF PASS). Worst is
+over the corners the row names (tt 1.2 V 27 C; ss_cold 1.08 V -40 C with wcs passives; ff_hot 1.32 V 105 C with
+bcs) and, for the mismatch row, over 8 fixed-seed samples at tt.
 
 | row | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
