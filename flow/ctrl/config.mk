@@ -39,3 +39,8 @@ export CTS_BUF_DISTANCE = 100
 # FILL
 # Fill cells only: a decap_8 leaks 0.66 nA at typical, more than a flop, against 8 nA for all the kit cells off.
 export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
+
+# PORTS
+# No port buffers: at 64 kHz the flops drive the analog blocks directly, and at 105 C each buf_1 leaks in
+# power-down (seven of them with the flow default).
+export DONT_BUFFER_PORTS = 1
