@@ -2,6 +2,22 @@
 
 Written by scripts/soak.py (`make soak`); the newest soak comes first.
 
+## Soak of commit f44b8cd (decks)
+
+Run by `scripts/soak.py` on 2026-12-27, one ngspice thread a run, 6 at once, step limit as each deck sets; 6 runs, 3.24 simulated ms, 0 stops, 0 runs that ended in another error. Stop rate 0.000 per simulated ms, 95 % upper bound 0.924 per ms. Wall time 11 min.
+
+| job | run | perturbation | seed | reached (ms) | result | stop site | wall (min) |
+|---|---|---|---|---|---|---|---|
+| pd_ff_hot | ff_hot | - | - | 0.540 | whole |  | 11.1 |
+| pd_ff_hot_moved | ff_hot_shift_3n | shift 3n | - | 0.540 | whole |  | 10.8 |
+| pd_ss_cold | ss_cold | - | - | 0.540 | whole |  | 10.9 |
+| pd_ss_cold_moved | ss_cold_shift_3n | shift 3n | - | 0.540 | whole |  | 11.1 |
+| pd_tt | tt | - | - | 0.540 | whole |  | 10.8 |
+| pd_tt_moved | tt_shift_3n | shift 3n | - | 0.540 | whole |  | 10.8 |
+
+Only pd ran (`--only '^pd_'`), in a clone of f44b8cd: the change since the last soak is the sequencer's netlist
+without port buffers, which pd alone simulates.
+
 ## Soak of commit 09a83da (decks)
 
 Run by `scripts/soak.py` on 2026-12-27, one ngspice thread a run, 6 at once, step limit as each deck sets; 6 runs, 3.24 simulated ms, 0 stops, 0 runs that ended in another error. Stop rate 0.000 per simulated ms, 95 % upper bound 0.924 per ms. Wall time 11 min.

@@ -33,3 +33,12 @@ through with either change alone (the ungated top with the new ota2, or the gate
 The resized ota2 alone later stopped two of eleven whole mod runs in decisions as well (Attempts, ota2's
 offset), so the decision stops are not the header's alone. The header with the first ota2 was not run whole in
 mod; it is the next attempt, and it needs a soak of its own.
+
+## 4. No port buffers in the sequencer's flow (commit f44b8cd)
+
+When pd took the stock flow's final netlist (commit 86179ab), the power-down current at ff_hot rose from 656.8 to
+798.3 nA (CI of ab029fc): the flow had added seven buf_1 port buffers, a placement buffer and a clock tree of
+three buf_2 and a load inverter. What: DONT_BUFFER_PORTS = 1, since at 64 kHz the flops can drive the analog
+blocks directly. Figures (the pd part of the soak of f44b8cd, six runs at once): 721.3 nA at ff_hot, 9.86 nA at tt
+(10.54 before), 3.05 nA at ss_cold, the other pd figures unchanged (i_active 3.92 uA at tt); slacks 0.297 / 0.125
+ns; no stop. Kept, and still 421 nA above the stretch row: the kit cells' leakage at 105 C is the bulk of it.
