@@ -42,8 +42,9 @@ Design notes and Design failures (doc/) hold the longer stories.
      - The sequencer has 9 flops. It goes through the kit's stock flow with fill cells only (FILL_CELLS
        sg13g2_fill_1 to fill_8, the flow script fails on a decap in the final netlist), and pd simulates the
        flow's final netlist, fill cells included. mod and agree run the RTL in d_cosim (R17).
-     - make ctrl-flow on 86179ab: 206 fill cells, no decap, Liberty leakage 6.78 nA at typical (5.65 nA before
-       the flow); pd at tt on that netlist 10.54 nA (signoff sim, one run); pd in CI on the same netlist.
+     - CI of 6766024: 192 fill cells, no decap, no port buffers; pd on the flow's netlist 9.86 nA at tt (9.29 nA
+       on the synthesised netlist, CI of 02c76a6) and 721.3 nA at ff_hot (798.3 nA with the flow's port buffers,
+       CI of ab029fc).
      - handled
    * - R4
      - low-Vth long switches at the virtual grounds multiply the OTA offset through G*vos
@@ -197,8 +198,10 @@ Design notes and Design failures (doc/) hold the longer stories.
        extracted in every bench and agree's three runs, CI of 02c76a6: the sign-off 1413 s and 136 CPU-minutes,
        CI 1432 s; mod 7.1 to 8.1 min a run, pd 6.7 to 7.2, agree 7.7 to 8.0 with its parameter decks. With pd on
        the stock flow's netlist, CI of ab029fc: the sign-off 1867 s and 173 CPU-minutes, CI 1958 s, pd 10.4 to
-       10.6 min; two attempts on pd's step control recorded (Attempts, mod's run time, 10 and 11).
-     - partly: CPU time handled; the 30-minute wall time missed in CI of ab029fc (signoff/pending, ci_wall_time)
+       10.6 min; two attempts on pd's step control recorded (Attempts, mod's run time, 10 and 11). CI of 6766024,
+       on a slower machine (mod 10.3 to 11.2 min a run, unchanged): the sign-off 2327 s and 216 CPU-minutes.
+     - open: the 30-minute wall time missed in both, the 200 CPU-minutes in the last (signoff/pending,
+       ci_wall_time)
    * - R22
      - a change to what mod or pd simulates can bring stops that only a soak shows
      - `make soak PART=decks` runs on every change to what mod or pd simulates before CI: the short clock chains

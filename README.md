@@ -25,7 +25,7 @@ voltage follower).
 
 <!-- results: written by scripts/readme_results.py from signoff's spec/table.md; rerun it, do not edit -->
 
-Written by scripts/readme_results.py from spec/table.md of `signoff run signoff/ashmod.toml` in CI of commit ab029fc (2026-12-27, a clean clone with an empty HOME; int1 extracted from its layout with capacitance in mod, pd, stab1, model and agree, the sequencer in pd as the stock flow's final netlist, every other block a schematic netlist with the kit's models and a 1 fF floor on every node; SIGNOFF PASS for signoff/ashmod.toml and signoff/int1.toml; the sign-off's wall time 1867 s and CPU time 10432 s, 173 CPU-minutes, user plus system of its children; CI 1958 s).
+Written by scripts/readme_results.py from spec/table.md of `signoff run signoff/ashmod.toml` in CI of commit 6766024 (2026-12-27, a clean clone with an empty HOME; int1 extracted from its layout with capacitance in mod, pd, stab1, model and agree, the sequencer in pd as the stock flow's final netlist, every other block a schematic netlist with the kit's models and a 1 fF floor on every node; SIGNOFF PASS for signoff/ashmod.toml and signoff/int1.toml; the sign-off's wall time 2327 s and CPU time 12976 s, 216 CPU-minutes, user plus system of its children; CI 2433 s).
 Worst is the least favourable figure over every corner and sample the row names, at the corner in Where.
 
 | row | limit | worst | where | least to greatest | status |
@@ -33,9 +33,9 @@ Worst is the least favourable figure over every corner and sample the row names,
 | Ones density over the 128 bits after data valid, DC input vcm + 100 mV, typical (transistors) | at least 0.605, at most 0.645 | 0.625 | tt | 0.625 to 0.625 | met on the schematic |
 | Ones density over the 128 bits after data valid, DC input vcm + 100 mV, every corner (transistors) | at least 0.605, at most 0.645 | 0.625 | tt | 0.625 to 0.625 | met on the schematic |
 | Ones density as above with untrimmed offset: fixed-seed mismatch, typical (transistors) | at least 0.605, at most 0.645 | 0.63281 | tt sample 5 | 0.625 to 0.63281 | met on the schematic |
-| Active supply current (transistors) | at most 10 uA | 3.9246 uA | tt | 3.9246 to 3.9246 uA | met on the schematic |
-| Power-down supply current, clock held (transistors) | at most 30 nA | 10.536 nA | tt | 10.536 to 10.536 nA | met on the schematic |
-| Power-down supply current at 105 C, fast corner (transistors, stretch) | at most 300 nA | 798.34 nA | ff_hot | 798.34 to 798.34 nA | missed on the schematic (stretch) |
+| Active supply current (transistors) | at most 10 uA | 3.9223 uA | tt | 3.9223 to 3.9223 uA | met on the schematic |
+| Power-down supply current, clock held (transistors) | at most 30 nA | 9.8637 nA | tt | 9.8637 to 9.8637 nA | met on the schematic |
+| Power-down supply current at 105 C, fast corner (transistors, stretch) | at most 300 nA | 721.28 nA | ff_hot | 721.28 to 721.28 nA | missed on the schematic (stretch) |
 | Worst bias current's distance from its final value, 30 us after enable (transistors) | at most 2 % | 7.9691e-05 % | ss_cold | 7.764e-05 to 7.9691e-05 % | met on the schematic |
 | Worst integrator output's distance from vcm, 30 us after enable (transistors) | at most 5 mV | 0.4385 mV | ss_cold | 0.25 to 0.4385 mV | met on the schematic |
 | First-integrator loop phase margin, integrating phase (extracted layout once drawn) | at least 55 deg | 62.552 deg | ff_hot | 62.552 to 77.878 deg | met |
@@ -49,8 +49,8 @@ Worst is the least favourable figure over every corner and sample the row names,
 | Sequencer self-checking bench: failed checks | at most 0 | 0 | tt | 0 to 0 | met |
 | Sequencer reset test in Icarus: outputs unknown after reset | at most 0 | 0 | tt | 0 to 0 | met |
 | Sequencer through the stock OpenROAD flow: routing, DRC and antenna violations | at most 0 | 0 | tt | 0 to 0 | met |
-| Sequencer worst setup and hold slack, slow corner, 5% derate | at least 0 ns | 0.2934 ns | tt | 0.2934 to 0.2934 ns | met |
-| Sequencer worst setup and hold slack, fast corner, 5% derate | at least 0 ns | 0.1242 ns | tt | 0.1242 to 0.1242 ns | met |
+| Sequencer worst setup and hold slack, slow corner, 5% derate | at least 0 ns | 0.2968 ns | tt | 0.2968 to 0.2968 ns | met |
+| Sequencer worst setup and hold slack, fast corner, 5% derate | at least 0 ns | 0.1254 ns | tt | 0.1254 to 0.1254 ns | met |
 | Area of the drawn first integrator (reported) | no limit | 29310 um2 | the bounding box of int1 | 29310 to 29310 um2 | measured (stretch) |
 
 <!-- end of results -->
@@ -60,13 +60,16 @@ the whole-circuit rows "on the schematic" because every block but int1 is a sche
 (capacitance only) in mod, pd, stab1, model and agree, and pm_int1 and pm_int1_hold are figures of that extracted
 netlist. The SNDR rows are the model's, on parameters simulated at the same corner. The ones density was 0.625 at
 the three corners, 0.625 to 0.633 on the 8 samples, and the model's matched the transistors' at every corner
-(agree). mod ran the sequencer as its RTL in d_cosim; pd ran the stock flow's final netlist, whose port buffers and
-clock tree raised the power-down current to 10.5 nA at tt and 798 nA at ff_hot (9.3 and 657 nA on the synthesised
-netlist, CI of 02c76a6). The sequencer's rows come from ctrl_tb (RTL, synthesised and routed netlists in Icarus)
-and ctrl_flow (the flow's reports and OpenSTA at the slow and fast Liberty corners). A mod run took 7.8 to 8.6 min
-with eight at once and 10.6 to 11.0 min in the second wave, pd 10.4 to 10.6 min and agree 9.0 to 10.0 min. The
-sign-off took 1867 s of wall time, over the 30-minute aim (signoff/pending), and 173 CPU-minutes (against 200).
-Rows not met or not measured, and parts not built yet, stand in signoff/pending.
+(agree). mod ran the sequencer as its RTL in d_cosim; pd ran the stock flow's final netlist (no port buffers), with
+9.9 nA of power-down current at tt and 721 nA at ff_hot. The sequencer's rows come from ctrl_tb (RTL, synthesised
+and routed netlists in Icarus) and ctrl_flow (the flow's reports and OpenSTA at the slow and fast Liberty corners).
+
+The machine ran slower in that CI than in the two before it. A mod run, unchanged since commit 02c76a6, took 10.3
+to 11.2 min in the first wave of eight, against 7.8 to 8.6 min in CI of ab029fc and 7.1 to 8.1 min in CI of
+02c76a6. The sign-off took 2327 s and 216 CPU-minutes, against 1867 s and 173 CPU-minutes in CI of ab029fc, whose
+decks differed only in the sequencer's seven port buffers in pd. Both miss the 30-minute aim and the last misses
+the 200 CPU-minutes (signoff/pending). Rows not met or not measured, and parts not built yet, stand in
+signoff/pending.
 
 ## Use
 

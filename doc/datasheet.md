@@ -68,42 +68,42 @@ must stay low for at least one clock period before it rises again.
 
 ## Performance
 
-Figures from CI of commit ab029fc (`signoff run signoff/ashmod.toml` on a clean clone, SIGNOFF PASS). Worst is
+Figures from CI of commit 6766024 (`signoff run signoff/ashmod.toml` on a clean clone, SIGNOFF PASS). Worst is
 over the corners the row names (tt 1.2 V 27 C; ss_cold 1.08 V -40 C with wcs passives; ff_hot 1.32 V 105 C with
 bcs) and, for the mismatch row, over 8 fixed-seed samples at tt.
 
 | row | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
-| ones density at vcm + 100 mV, 128 bits after valid | 0.605 to 0.645 | 0.625 at each corner | tt, ss_cold, ff_hot | schematic | CI of ab029fc |
-| the same with mismatch, 8 samples | 0.605 to 0.645 | 0.625 to 0.633 | tt | schematic | CI of ab029fc |
-| active supply current | at most 10 uA | 3.92 uA | tt | schematic | CI of ab029fc |
-| power-down current, clock held | at most 30 nA | 10.5 nA | tt | schematic | CI of ab029fc |
-| power-down current at 105 C (stretch) | at most 300 nA | 798.3 nA, missed | ff_hot | schematic | CI of ab029fc |
-| bias currents 30 us after enable, from final | at most 2 % | 0.00008 % | ss_cold | schematic | CI of ab029fc |
-| integrator outputs 30 us after enable, from vcm | at most 5 mV | 0.44 mV | ss_cold | schematic | CI of ab029fc |
-| first-integrator phase margin, integrating | at least 55 deg | 62.6 deg | ff_hot | extracted | CI of ab029fc |
-| first-integrator phase margin, sampling | at least 45 deg | 68.4 deg | ff_hot | extracted | CI of ab029fc |
-| second-integrator phase margin, integrating | at least 45 deg | 90.3 deg | ff_hot | schematic | CI of ab029fc |
-| second-integrator phase margin, sampling | at least 45 deg | 95.3 deg | ff_hot | schematic | CI of ab029fc |
-| first-OTA input noise, 1 to 250 Hz | at most 25 uV rms | 8.64 uV | tt | schematic (.noise estimate) | CI of ab029fc |
-| SNDR at -6 dBFS in 250 Hz | at least 70 dB | 75.6 dB (76.7 / 77.2 / 75.6) | ff_hot | model | CI of ab029fc |
-| SNDR at -6 dBFS in 250 Hz (stretch) | at least 78 dB | 76.7 dB, missed | tt | model | CI of ab029fc |
-| model against transistors, ones density at vcm + 100 mV | at most 0.016 | 0 at each corner | tt, ss_cold, ff_hot | model and schematic | CI of ab029fc |
-| sequencer bench, failed checks | 0 | 0 | none (logic) | RTL, gates, routed | CI of ab029fc |
-| sequencer reset test, unknown outputs | 0 | 0 | none (logic) | RTL, gates, routed | CI of ab029fc |
-| sequencer flow, violations | 0 | 0 | slow and fast Liberty | layout | CI of ab029fc |
-| sequencer worst slack, slow corner, 5 % derate | at least 0 ns | 0.293 ns | slow Liberty | layout | CI of ab029fc |
-| sequencer worst slack, fast corner, 5 % derate | at least 0 ns | 0.124 ns | fast Liberty | layout | CI of ab029fc |
-| area of int1 (reported) | none | 29310 um2 | | layout | CI of ab029fc |
+| ones density at vcm + 100 mV, 128 bits after valid | 0.605 to 0.645 | 0.625 at each corner | tt, ss_cold, ff_hot | schematic | CI of 6766024 |
+| the same with mismatch, 8 samples | 0.605 to 0.645 | 0.625 to 0.633 | tt | schematic | CI of 6766024 |
+| active supply current | at most 10 uA | 3.92 uA | tt | schematic | CI of 6766024 |
+| power-down current, clock held | at most 30 nA | 9.86 nA | tt | schematic | CI of 6766024 |
+| power-down current at 105 C (stretch) | at most 300 nA | 721.3 nA, missed | ff_hot | schematic | CI of 6766024 |
+| bias currents 30 us after enable, from final | at most 2 % | 0.00008 % | ss_cold | schematic | CI of 6766024 |
+| integrator outputs 30 us after enable, from vcm | at most 5 mV | 0.44 mV | ss_cold | schematic | CI of 6766024 |
+| first-integrator phase margin, integrating | at least 55 deg | 62.6 deg | ff_hot | extracted | CI of 6766024 |
+| first-integrator phase margin, sampling | at least 45 deg | 68.4 deg | ff_hot | extracted | CI of 6766024 |
+| second-integrator phase margin, integrating | at least 45 deg | 90.3 deg | ff_hot | schematic | CI of 6766024 |
+| second-integrator phase margin, sampling | at least 45 deg | 95.3 deg | ff_hot | schematic | CI of 6766024 |
+| first-OTA input noise, 1 to 250 Hz | at most 25 uV rms | 8.64 uV | tt | schematic (.noise estimate) | CI of 6766024 |
+| SNDR at -6 dBFS in 250 Hz | at least 70 dB | 75.6 dB (76.7 / 77.2 / 75.6) | ff_hot | model | CI of 6766024 |
+| SNDR at -6 dBFS in 250 Hz (stretch) | at least 78 dB | 76.7 dB, missed | tt | model | CI of 6766024 |
+| model against transistors, ones density at vcm + 100 mV | at most 0.016 | 0 at each corner | tt, ss_cold, ff_hot | model and schematic | CI of 6766024 |
+| sequencer bench, failed checks | 0 | 0 | none (logic) | RTL, gates, routed | CI of 6766024 |
+| sequencer reset test, unknown outputs | 0 | 0 | none (logic) | RTL, gates, routed | CI of 6766024 |
+| sequencer flow, violations | 0 | 0 | slow and fast Liberty | layout | CI of 6766024 |
+| sequencer worst slack, slow corner, 5 % derate | at least 0 ns | 0.297 ns | slow Liberty | layout | CI of 6766024 |
+| sequencer worst slack, fast corner, 5 % derate | at least 0 ns | 0.125 ns | fast Liberty | layout | CI of 6766024 |
+| area of int1 (reported) | none | 29310 um2 | | layout | CI of 6766024 |
 
 ## Characteristics at the corners
 
-Transistors (schematic, int1 extracted), CI of ab029fc: pd gives the currents and start-up, mod the conversion.
+Transistors (schematic, int1 extracted), CI of 6766024: pd gives the currents and start-up, mod the conversion.
 
 | figure | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
-| active supply current, converting vcm + 100 mV | 3.92 | 3.75 | 5.14 | uA |
-| power-down current, clock held (larger of two windows) | 10.5 | 3.07 | 798.3 | nA |
+| active supply current, converting vcm + 100 mV | 3.92 | 3.75 | 5.06 | uA |
+| power-down current, clock held (larger of two windows) | 9.86 | 3.05 | 721.3 | nA |
 | ibias pin current in power-down | 0.001 | 0.001 | 0.015 | nA |
 | bias currents 30 us after enable, from final | 0.00008 | 0.00008 | 0.00008 | % |
 | integrator outputs at the last phase end before 30 us, from vcm | 0.33 | 0.44 | 0.25 | mV |
@@ -113,8 +113,8 @@ Transistors (schematic, int1 extracted), CI of ab029fc: pd gives the currents an
 | x1 mean from vcm over the 128 bits | 18.2 | 20.1 | 17.8 | mV |
 | SNDR at -6 dBFS in 250 Hz (model) | 76.7 | 77.2 | 75.6 | dB |
 
-Power-down current at ff_hot is leakage, mostly of the sequencer's kit cells (the stock flow's netlist, with its
-port buffers and clock tree) and clkgen, and misses the 300 nA stretch row.
+Power-down current at ff_hot is leakage, mostly of the sequencer's kit cells and clkgen, and misses the 300 nA
+stretch row.
 
 ## Curves
 

@@ -10,9 +10,9 @@ configurations that listed the same cells and benches; their run folders were no
 
 ## Margins at the locked rows
 
-From CI of commit ab029fc (`signoff run signoff/ashmod.toml` on a clean clone, kit models, 1 fF floor on every
+From CI of commit 6766024 (`signoff run signoff/ashmod.toml` on a clean clone, kit models, 1 fF floor on every
 node; int1 extracted from its layout in mod, pd, stab1, model and agree, the sequencer in pd as the stock flow's
-final netlist, every other block schematic). The margin is
+final netlist without port buffers, every other block schematic). The margin is
 the distance from the worst figure to the limit. The schematic figures of CI of ab79f66 are given where they differ.
 
 | row | limit | tt | ss_cold | ff_hot | worst | margin |
@@ -20,8 +20,8 @@ the distance from the worst figure to the limit. The schematic figures of CI of 
 | ones_density (and _tt) | 0.605 to 0.645 | 0.625 | 0.625 | 0.625 | 0.625 | 0.020 (2.6 counts of 128) |
 | ones_density_mismatch, 8 samples at tt | 0.605 to 0.645 | 0.625 on 7, 0.633 on sample 5 | | | 0.633 | 0.012 |
 | i_active (uA) | at most 10 | 3.92 | | | 3.92 | 6.08 uA |
-| i_powerdown (nA) | at most 30 | 10.54 | | | 10.54 | 19.5 nA (9.29 on the synthesised netlist, CI of 02c76a6) |
-| i_powerdown_hot, stretch (nA) | at most 300 | | | 798.3 | 798.3 | missed by 498.3 nA (656.8 on the synthesised netlist) |
+| i_powerdown (nA) | at most 30 | 9.86 | | | 9.86 | 20.1 nA (9.29 on the synthesised netlist, CI of 02c76a6) |
+| i_powerdown_hot, stretch (nA) | at most 300 | | | 721.3 | 721.3 | missed by 421.3 nA (656.8 on the synthesised netlist) |
 | bias_settle (%) | at most 2 | 0.00008 | 0.00008 | 0.00008 | 0.00008 | 2 % |
 | int_settle (mV) | at most 5 | 0.33 | 0.44 | 0.25 | 0.44 (ss_cold) | 4.56 mV (corners only; 0.54 to 5.50 mV on the 8 samples with ota2's offset, R14, on the schematic circuit of 25f4f10) |
 | pm_int1 (deg), extracted | at least 55 | 65.8 | 77.9 | 62.6 | 62.6 | 7.6 deg (schematic, ab79f66: 70.2 / 82.2 / 67.3) |
@@ -34,7 +34,7 @@ the distance from the worst figure to the limit. The schematic figures of CI of 
 | model_agreement | at most 0.016 | 0 | 0 | 0 | 0 | 0.016 (0.625 on transistors and model at each corner) |
 | ctrl_bench, ctrl_reset | 0 | 0 and 0 | | | 0 | (logic: RTL, synthesised and routed netlists) |
 | ctrl_routed | 0 | 0 | | | 0 | (the stock flow) |
-| ctrl_slack_slow / ctrl_slack_fast (ns) | at least 0 | 0.293 / 0.124 | | | 0.124 | 0.124 ns (hold, sync1 to sync2, at the fast Liberty) |
+| ctrl_slack_slow / ctrl_slack_fast (ns) | at least 0 | 0.297 / 0.125 | | | 0.125 | 0.125 ns (hold, sync1 to sync2, at the fast Liberty) |
 
 The crossings (doc/crossings.md) leave pm_int1 at 67.5 deg (x_ff_low) and pm_int2 at 90.4 deg (x_ff_low) on the
 schematic, inside the margins above; they have not run on the extracted int1.
@@ -229,7 +229,9 @@ In CI of ab029fc pd simulates the stock flow's final netlist, whose port buffers
 7.2 minutes a run to 10.4 to 10.6 in the second wave. mod took 7.8 to 8.6 minutes in the first wave and 10.6 to
 11.0 in the second, agree 9.0 to 10.0, the faults 207 s with the flow's rebuild for the release-count fault. The
 sign-off took 1867 s and 173 CPU-minutes and the CI 1958 s, over its 30-minute aim (signoff/pending). Two attempts
-on pd's step control are recorded (Attempts, mod's run time, 10 and 11).
+on pd's step control are recorded (Attempts, mod's run time, 10 and 11). In CI of 6766024, whose decks differ from
+ab029fc's only in the sequencer's port buffers, the machine ran slower: mod took 10.3 to 11.2 minutes in the first
+wave, pd 12.4 to 12.6 and agree 11.7 to 12.7, and the sign-off 2327 s and 216 CPU-minutes.
 
 ## ota1, int1, stab1, noise1
 
@@ -595,13 +597,16 @@ The flow's reports time both corners in one session, so scripts/ctrl_sta.tcl tim
 each. KLayout's DRC uses the flow's minimal deck with its density rules off, because density is judged on the
 finished chip after fill.
 
-| figure (make ctrl-flow on 86179ab, layout) | value |
+The flow's port buffers are left out (DONT_BUFFER_PORTS): at 64 kHz the flops drive the analog blocks directly,
+and the seven buf_1 that the flow added raised pd's power-down current at ff_hot from 721.3 to 798.3 nA (Attempts,
+power-down at ff_hot, 4).
+
+| figure (CI of 6766024, layout) | value |
 |---|---|
 | violations (router DRC, antenna, KLayout DRC, setup, hold, slew, cap, fanout) | 0 |
-| worst slack, slow / fast (hold, sync1 to sync2) | 0.2934 / 0.1242 ns |
-| cells | 9 flops, 11 buffers, 1 clock-tree dummy load, 1 tie, 206 fill, no decap, no antenna diode |
-| Liberty leakage at typical | 6.78 nA (5.65 nA for the 27 cells of make ctrl) |
-| pd at tt on this netlist (signoff sim, one run) | i_pd 10.54 nA, i_active 3.925 uA (9.29 nA and 3.914 uA on make ctrl's netlist, CI of 02c76a6) |
+| worst slack, slow / fast (hold, sync1 to sync2) | 0.2968 / 0.1254 ns |
+| cells | 9 flops, 3 clock buffers and a clock-tree load inverter, 1 other buffer, 1 tie, 192 fill, no decap, no antenna diode; 223 in all |
+| pd on this netlist at tt / ss_cold / ff_hot | i_pd 9.86 / 3.05 / 721.3 nA, i_active 3.92 / 3.75 / 5.06 uA (9.29 nA and 3.914 uA at tt on make ctrl's netlist, CI of 02c76a6) |
 | run time, 2 cores | about 1 minute |
 
 ### Sequencer bench and reset test (benches/ctrl_tb.sv, benches/ctrl_reset.sv, scripts/ctrl_tb.py)

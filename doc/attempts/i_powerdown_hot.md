@@ -1,6 +1,7 @@
 # Attempts: power-down current at ff_hot (stretch row i_powerdown_hot, 300 nA)
 
-Best figure kept in the design: 665.6 nA at ff_hot (pd, CI of 8c96b7d, schematic). The breakdown by block
+Best figure kept in the design: 721.3 nA at ff_hot (pd, CI of 6766024, the sequencer as the stock flow's final
+netlist); 665.6 nA on the synthesised netlist (CI of 8c96b7d, schematic). The breakdown by block
 (Design notes, power-down by block) puts 475 nA in the sequencer's kit cells, 146 nA in clkgen and 44 nA in the
 rest, so the row needs the sequencer's share cut.
 
