@@ -389,3 +389,10 @@ signoff/ashmod.toml).
   failed with the bench's nodesets on ib and on ota1's tail node, which were set at 1.2 V. Without either, a copy
   ran whole (pm 69.0 / 75.9 deg), but the same change made stab1 fail its checks at tt (op 12.9 mV from its sweep).
   Not fixed: the bench stays as it is and the case is listed in signoff/pending.
+- **pd stopped at every corner with mod's step control** (trtol 20, reltol 3e-4, 300 ns limit; copies on ab029fc):
+  ss_cold at 3.71 us in the supply ramp, ff_hot at 362.5 us on the bench's en buffer, tt at 456.3 us. Cause: pd has
+  no supply-ramp guard, and in its clock-held windows the sequencer's cells switch without the clock's
+  breakpoints, so steps grow where nodes move. Not kept: pd keeps its 30 ns limit (Attempts, mod's run time, 10).
+- **The flow's port buffers raised pd's power-down current at ff_hot from 656.8 to 798.3 nA** (CI of ab029fc).
+  Cause: seven buf_1 that the stock flow adds at the ports, each leaking at 105 C. Fix: DONT_BUFFER_PORTS, 721.3 nA
+  (CI of 6766024); the clock tree's four cells stay.
