@@ -39,6 +39,10 @@ def snap(value):
 def make_pcells(request, folder):
     base = os.path.join(os.environ["PDK_ROOT"], KIT_PYTHON)
     sys.path[:0] = [base, os.path.join(base, "pycell4klayout-api", "source", "python")]
+    # The kit's library writes a preprocessed module to a fixed name in the temp folder and removes it again: two
+    # builds at once (the sign-off's faults) raced on /tmp/bondpad_code_pre.py, so each build takes its own folder.
+    import tempfile
+    tempfile.tempdir = tempfile.mkdtemp(prefix="int1_pcells_", dir=folder)
     try:
         import pya
         import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev

@@ -411,6 +411,7 @@ def run_level(env, body, mv, vin, period):
     wave = mv == WAVE_LEVEL_MV
     with open(os.path.join(folder, "whole.sp"), "w") as handle:
         handle.write(level_deck(env, body, vin, tag, wave))
+    model_bench.link_root(folder)
     log = os.path.join(folder, "whole.log")
     start = time.time()
     try:

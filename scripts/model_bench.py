@@ -68,9 +68,21 @@ def model(arguments, log):
 
 
 # WHOLE CIRCUIT
+# ngspice lowercases the deck, d_cosim's path to the compiled logic with it, so $ROOT becomes a lowercase link in
+# the run folder (as signoff links mod's): a clone under /tmp/tmp.Z7Ks... gave 'Unable to open input file'
+ROOT_LINK = "project_root"
+
+
+def link_root(folder):
+    link = os.path.join(folder, ROOT_LINK)
+    if os.path.islink(link):
+        os.remove(link)
+    os.symlink(ROOT, link)
+
+
 def inlined(path):
-    # the project's own includes are inlined, so that $ROOT (d_cosim's path to the compiled logic) is replaced
-    # in them too; the kit's and signoff's files are left to ngspice
+    # the project's own includes are inlined, so that $ROOT is replaced in them too (by the link that link_root
+    # makes in the folder the deck runs in); the kit's and signoff's files are left to ngspice
     lines = []
     with open(path) as deck:
         for line in deck.read().splitlines():
@@ -78,7 +90,7 @@ def inlined(path):
             if len(words) == 2 and words[0].lower() == ".include" and os.path.isfile(os.path.join(ROOT, words[1])):
                 lines.extend(inlined(os.path.join(ROOT, words[1])))
             else:
-                lines.append(line.replace("$ROOT", ROOT))
+                lines.append(line.replace("$ROOT", "./" + ROOT_LINK))
     return lines
 
 
@@ -99,6 +111,7 @@ def whole_circuit(env):
     deck = os.path.join(folder, "whole.sp")
     with open(deck, "w") as out:
         out.write(whole_deck(env))
+    link_root(folder)
     log = os.path.join(folder, "whole.log")
     output = run(["ngspice", "-b", deck], log, cwd=folder)
     failures = [line for line in output.splitlines() if NGSPICE_FAILURE.search(line)]

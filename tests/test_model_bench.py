@@ -24,7 +24,10 @@ def test_whole_deck_takes_mod_with_header_netlist_and_root(tmp_path):
     assert deck[2] == ".include /run/cells.spice"
     text = "\n".join(deck)
     assert "$ROOT" not in text
-    assert model_bench.ROOT + "/build/ctrl/ashmod_ctrl.vvp" in text
+    # ngspice lowercases the deck: the logic's path goes through a lowercase link in the run folder
+    path = "./project_root/build/ctrl/ashmod_ctrl.vvp"
+    assert path in text and path == path.lower()
+    assert model_bench.ROOT not in text
     assert ".include benches/mod_measure.inc" not in text
     assert "meas tran trst when vrst" in text
     assert ".subckt ashmod_cosim" in text
@@ -121,3 +124,11 @@ def test_either_run_failing_fails_agree(monkeypatch, broken):
     monkeypatch.setattr(model_bench, broken, failing)
     with pytest.raises(model_bench.BenchError, match="stopped"):
         model_bench.bench_agree({"SIGNOFF_DIR": "."})
+
+
+def test_root_link_points_at_the_project(tmp_path):
+    model_bench.link_root(str(tmp_path))
+    model_bench.link_root(str(tmp_path))
+    link = tmp_path / "project_root"
+    assert os.path.realpath(link) == os.path.realpath(model_bench.ROOT)
+    assert (link / "rtl" / "ashmod_ctrl.sv").is_file()

@@ -396,3 +396,16 @@ signoff/ashmod.toml).
 - **The flow's port buffers raised pd's power-down current at ff_hot from 656.8 to 798.3 nA** (CI of ab029fc).
   Cause: seven buf_1 that the stock flow adds at the ports, each leaking at 105 C. Fix: DONT_BUFFER_PORTS, 721.3 nA
   (CI of 6766024); the clock tree's four cells stay.
+
+## Final CI of the session (clean clone of 941f70d under /tmp/tmp.Z7Ksv1hfID)
+
+- **agree gave no figure at any corner** (tt and ss_cold: 'trst out of interval'; ff_hot: ngspice at 0 % CPU for
+  23 minutes, both threads waiting in ngspice's Icarus bridge, stopped by hand). Cause: agree writes its own deck
+  with $ROOT replaced by the absolute path, and ngspice lowercases the deck, so d_cosim could not open
+  /tmp/tmp.z7ksv1hfid/.../ashmod_ctrl.vvp ('Unable to open input file', inputs 3/0); every earlier clone lay
+  under a lowercase path. signoff links mod's file under a lowercase name, which is why mod ran. Fix: agree and
+  dc-sweep link the project into the run folder under a lowercase name (scripts/model_bench.py, link_root).
+- **The fault pair_min_length_noise failed its build** ('No such file or directory: /tmp/bondpad_code_pre.py').
+  Cause: the kit's PCell library writes a preprocessed module under a fixed name in the temp folder and removes
+  it, and the two pair faults build the layout at the same time. Fix: layout/int1.py gives each build a temp
+  folder of its own before the library loads.
