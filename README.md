@@ -3,8 +3,9 @@
 Ashmod is a second-order, single-bit, switched-capacitor delta-sigma modulator (Boser-Wooley, single-ended),
 delivered as a hard macro in IHP SG13G2 on sg13_lv devices, for a loop-powered industrial sensor transmitter. It
 turns a sensor voltage around the common mode into a 64 kHz bitstream with 70 dB SNDR in a 250 Hz band (OSR 128)
-on under 10 uA from 1.08 to 1.32 V and -40 to 105 C, powers down to under 30 nA between readings, and raises
-`valid` exactly on the first good bit after enable.
+on under 10 uA from 1.08 to 1.32 V and -40 to 105 C, powers down to under 30 nA between readings at typical
+devices, 1.2 V and 27 C (9.9 nA; 721 nA at the fast corner, 1.32 V and 105 C; pd on transistors in CI of 6766024),
+and raises `valid` exactly on the first good bit after enable.
 
 ```
  vin ─S1(p1)─┐        Ci1 10p (vof ≡ vo at top)                 Ci2 0.5p
