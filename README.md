@@ -72,11 +72,13 @@ decks differed only in the sequencer's seven port buffers in pd. Both miss the 3
 the 200 CPU-minutes (signoff/pending). Rows not met or not measured, and parts not built yet, stand in
 signoff/pending.
 
-The last CI of this work, on commit 941f70d in a clone under a temp folder with capitals in its name, ended SIGNOFF
-FAIL (sign-off 2845 s, 193 CPU-minutes): agree gave no figure at any corner, because ngspice lowercased the path to
-the compiled logic that agree wrote into its own deck, and one pair fault's layout build lost a race with the other
-on a fixed temp file of the kit's PCell library (Design failures, final CI of the session). Both are mended in
-commit e698cf0; the whole CI has not run since.
+The CI of commit 941f70d, in a clone under a temp folder with capitals in its name, ended SIGNOFF FAIL (sign-off
+2845 s, 193 CPU-minutes): agree gave no figure at any corner, because ngspice lowercased the path to the compiled
+logic that agree wrote into its own deck, and one pair fault's layout build lost a race with the other on a fixed
+temp file of the kit's PCell library (Design failures, final CI of the session). Both are mended in commit e698cf0.
+CI of commit bdab664 (a clean clone under a temp folder, an empty HOME) ended SIGNOFF PASS for both configurations
+with every figure of the table above unchanged; the sign-off took 1559 s and 147 CPU-minutes, CI 1667 s, with mod
+at 7.5 to 8.7 min a run.
 
 ## Use
 
