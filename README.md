@@ -68,8 +68,8 @@ and routed netlists in Icarus) and ctrl_flow (the flow's reports and OpenSTA at 
 The machine ran slower in that CI than in the two before it. A mod run, unchanged since commit 02c76a6, took 10.3
 to 11.2 min in the first wave of eight, against 7.8 to 8.6 min in CI of ab029fc and 7.1 to 8.1 min in CI of
 02c76a6. The sign-off took 2327 s and 216 CPU-minutes, against 1867 s and 173 CPU-minutes in CI of ab029fc, whose
-decks differed only in the sequencer's seven port buffers in pd. Both miss the 30-minute aim and the last misses
-the 200 CPU-minutes (signoff/pending). Rows not met or not measured, and parts not built yet, stand in
+decks differed only in the sequencer's seven port buffers in pd. Both miss the 30-minute aim and CI of 6766024
+misses the 200 CPU-minutes (signoff/pending). Rows not met or not measured, and parts not built yet, stand in
 signoff/pending.
 
 The CI of commit 941f70d, in a clone under a temp folder with capitals in its name, ended SIGNOFF FAIL (sign-off
